@@ -1,0 +1,32 @@
+"""Writes one view of one cell: python -m rims.build netlist|symbol CELL OUTPUT."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from rims.cells import CELLS
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m rims.build")
+    parser.add_argument("view", choices=("netlist", "symbol", "cells"))
+    parser.add_argument("cell", nargs="?")
+    parser.add_argument("output", nargs="?")
+    args = parser.parse_args(argv)
+
+    if args.view == "cells":
+        print(" ".join(CELLS))
+        return 0
+    if args.cell not in CELLS or args.output is None:
+        parser.error(f"give a cell ({', '.join(CELLS)}) and an output file")
+    cell = CELLS[args.cell]()
+    text = cell.netlist() if args.view == "netlist" else cell.symbol()
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

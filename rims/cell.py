@@ -1,0 +1,41 @@
+"""What every cell shares: its parameters, its pins and its four views."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from typing import ClassVar
+
+from rims.views import spice, xschem
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str = "inout"
+
+
+class Cell:
+    """A cell of the library. Subclasses give the name, pins, default
+    parameters, the devices of the schematic and the drawing of the layout."""
+
+    name: ClassVar[str]
+    pins: ClassVar[tuple[Pin, ...]]
+    Parameters: ClassVar[type]
+
+    def __init__(self, parameters: object | None = None):
+        self.parameters = self.Parameters() if parameters is None else parameters
+        if not isinstance(self.parameters, self.Parameters):
+            raise TypeError(f"{self.name} takes {self.Parameters.__name__}, got {type(parameters).__name__}")
+
+    def devices(self) -> list[str]:
+        raise NotImplementedError
+
+    def draw(self, canvas) -> None:
+        raise NotImplementedError
+
+    def netlist(self) -> str:
+        source = f"rims/cells/{self.name}.py"
+        return spice.subckt(self.name, [pin.name for pin in self.pins], self.devices(), source)
+
+    def symbol(self) -> str:
+        return xschem.symbol(self.name, [(pin.name, pin.direction) for pin in self.pins])

@@ -1,0 +1,130 @@
+"""Drawn pieces that several cells share: routed MOS devices, vias and tap rings.
+
+Runs inside `klayout -zz`. Distances are the kit's minimum rules plus a few
+tens of nanometres, so that a drawing stays clean after snapping.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from rims.params import Mosfet
+from rims.views.gds import Box, Canvas
+
+CONTACT = 0.16
+CONTACT_PITCH = 0.36
+VIA1 = 0.19
+VIA1_PITCH = 0.41
+ROUTED_MIN_WIDTH_UM = 0.3
+
+
+@dataclass
+class MosPorts:
+    """Where a routed device's terminals can be reached."""
+
+    source: Box   # Metal1 bar below the device
+    drain: Box    # Metal2 bar above the gate bar
+    gate: Box     # Metal1 bar over the gate contacts
+    outline: Box  # the device's drawn extent
+
+
+def via1(canvas: Canvas, x: float, y: float) -> Box:
+    """One Via1 cut at (x, y) with Metal1 and Metal2 landing pads."""
+    half = VIA1 / 2
+    canvas.rect("Via1", Box(x - half, y - half, x + half, y + half))
+    canvas.rect("Metal1", Box(x - half - 0.06, y - half - 0.06, x + half + 0.06, y + half + 0.06))
+    canvas.rect("Metal2", Box(x - half - 0.1, y - half - 0.1, x + half + 0.1, y + half + 0.1))
+    return Box(x - half, y - half, x + half, y + half)
+
+
+def contact_row(canvas: Canvas, box: Box) -> None:
+    """Contacts along the long side of a box, centred, with the box's own enclosure left to the caller."""
+    horizontal = box.width >= box.height
+    length = box.width if horizontal else box.height
+    count = max(1, int((length - CONTACT) // CONTACT_PITCH) + 1)
+    used = (count - 1) * CONTACT_PITCH + CONTACT
+    x, y = box.centre
+    for index in range(count):
+        offset = -used / 2 + index * CONTACT_PITCH
+        if horizontal:
+            canvas.rect("Cont", Box(x + offset, y - CONTACT / 2, x + offset + CONTACT, y + CONTACT / 2))
+        else:
+            canvas.rect("Cont", Box(x - CONTACT / 2, y + offset, x + CONTACT / 2, y + offset + CONTACT))
+
+
+def routed_mos(canvas: Canvas, device: Mosfet, x: float, y: float) -> MosPorts:
+    """A kit nmos or pmos with its fingers wired: sources to a Metal1 bar below,
+    gates to a contacted poly bar above, drains on Metal2 to a bar above that.
+
+    The active area's lower left corner lands on (x, y). Even strips are sources.
+    """
+    if device.width < ROUTED_MIN_WIDTH_UM:
+        raise ValueError(f"a routed device needs {ROUTED_MIN_WIDTH_UM} um per finger, got {device.width}")
+    pcell = "pmos" if device.is_pmos else "nmos"
+    placed = canvas.place(pcell, x, y, w=device.total_width, l=device.length, ng=device.fingers)
+    strips = [box for box in placed.boxes("Metal1") if box.height > 0.2]
+    gates = placed.boxes("GatPoly")
+    if len(strips) != device.fingers + 1 or len(gates) != device.fingers:
+        raise RuntimeError(f"{pcell} PCell drew {len(strips)} strips and {len(gates)} gates")
+    top = y + device.width
+    left, right = strips[0].left, strips[-1].right
+
+    # gates
+    middle = (gates[0].left + gates[-1].right) / 2
+    poly_left = min(gates[0].left, middle - 0.15)
+    poly_right = max(gates[-1].right, middle + 0.15)
+    canvas.rect("GatPoly", Box(poly_left, top + 0.12, poly_right, top + 0.5))
+    contacts = Box(poly_left + 0.07, top + 0.24, poly_right - 0.07, top + 0.4)
+    contact_row(canvas, contacts)
+    gate = canvas.rect("Metal1", Box(poly_left, top + 0.19, poly_right, top + 0.45))
+
+    # sources
+    for strip in strips[0::2]:
+        canvas.rect("Metal1", Box(strip.left, y - 0.5, strip.right, strip.bottom))
+    source = canvas.rect("Metal1", Box(left, y - 0.8, right, y - 0.5))
+
+    # drains
+    drain_bottom = top + 0.66
+    for strip in strips[1::2]:
+        cx, cy = strip.centre[0], y + device.width / 2
+        canvas.rect("Metal1", Box(cx - 0.105, cy - 0.145, cx + 0.105, cy + 0.145))
+        canvas.rect("Via1", Box(cx - VIA1 / 2, cy - VIA1 / 2, cx + VIA1 / 2, cy + VIA1 / 2))
+        canvas.rect("Metal2", Box(cx - 0.1, cy - VIA1 / 2 - 0.05, cx + 0.1, drain_bottom))
+    drain = canvas.rect("Metal2", Box(left, drain_bottom, right, drain_bottom + 0.3))
+
+    outline = Box(min(left, poly_left, placed.bbox().left), y - 0.8, max(right, poly_right, placed.bbox().right),
+                  drain_bottom + 0.3)
+    return MosPorts(source=source, drain=drain, gate=gate, outline=outline)
+
+
+def tap_ring(canvas: Canvas, inner: Box, width: float, kind: str) -> Box:
+    """A closed ring of substrate (kind "p") or n-well (kind "n") ties around a box.
+
+    The ring's Activ starts at the inner box; for an n-well ring the well
+    reaches 0.24 um further on both sides. Returns the Metal1 ring's outer box.
+    """
+    well_margin = 0.24 if kind == "n" else 0.0
+    active_width = width - 2 * well_margin
+    if active_width < 0.31:
+        raise ValueError(f"a {kind} tap ring needs at least {0.31 + 2 * well_margin:.2f} um, got {width}")
+    outer = inner.grown(active_width)
+    sides = [
+        Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        Box(outer.left, inner.top, outer.right, outer.top),
+        Box(outer.left, inner.bottom, inner.left, inner.top),
+        Box(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+    for side in sides:
+        canvas.rect("Activ", side)
+        canvas.rect("Metal1", side)
+        if kind == "p":
+            canvas.rect("pSD", side.grown(0.03))
+        else:
+            canvas.rect("NWell", side.grown(well_margin))
+    # contacts keep clear of the corners, where two rows would meet
+    clear = 0.07 + CONTACT_PITCH
+    for side in sides[:2]:
+        contact_row(canvas, Box(side.left + clear, side.bottom + 0.07, side.right - clear, side.top - 0.07))
+    for side in sides[2:]:
+        contact_row(canvas, Box(side.left + 0.07, side.bottom + clear, side.right - 0.07, side.top - clear))
+    return outer
