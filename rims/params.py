@@ -43,7 +43,8 @@ def _whole(owner: str, name: str, value: object, low: int, high: int) -> int:
     return value
 
 
-def _size(owner: str, name: str, value: object, low: float, high: float) -> None:
+def size_um(owner: str, name: str, value: object, low: float, high: float) -> None:
+    """Checks a length in micrometres: a number, inside its range, on the grid."""
     _on_grid(owner, name, _real(owner, name, value, low, high))
 
 
@@ -68,8 +69,8 @@ class Mosfet:
     def __post_init__(self) -> None:
         if self.model not in MOSFET_MODELS:
             raise ParameterError(f"unknown MOS device {self.model!r}, expected one of {MOSFET_MODELS}")
-        _size(self.model, "width", self.width, *self.WIDTH_UM)
-        _size(self.model, "length", self.length, *self.LENGTH_UM)
+        size_um(self.model, "width", self.width, *self.WIDTH_UM)
+        size_um(self.model, "length", self.length, *self.LENGTH_UM)
         _whole(self.model, "fingers", self.fingers, *self.FINGERS)
 
     @property
@@ -97,8 +98,8 @@ class Capacitor:
     def __post_init__(self) -> None:
         if self.model not in CAPACITOR_MODELS:
             raise ParameterError(f"unknown capacitor {self.model!r}, expected one of {CAPACITOR_MODELS}")
-        _size(self.model, "width", self.width, *self.SIDE_UM)
-        _size(self.model, "length", self.length, *self.SIDE_UM)
+        size_um(self.model, "width", self.width, *self.SIDE_UM)
+        size_um(self.model, "length", self.length, *self.SIDE_UM)
         if self.capacitance_pf > self.MAX_PF:
             raise ParameterError(
                 f"{self.model}: {self.capacitance_pf:.3f} pF is over the {self.MAX_PF:g} pF allowed per device")
@@ -125,8 +126,8 @@ class Resistor:
     def __post_init__(self) -> None:
         if self.model not in RESISTOR_MODELS:
             raise ParameterError(f"unknown resistor {self.model!r}, expected one of {RESISTOR_MODELS}")
-        _size(self.model, "width", self.width, *self.WIDTH_UM[self.model])
-        _size(self.model, "length", self.length, *self.LENGTH_UM[self.model])
+        size_um(self.model, "width", self.width, *self.WIDTH_UM[self.model])
+        size_um(self.model, "length", self.length, *self.LENGTH_UM[self.model])
 
     @property
     def nominal_ohm(self) -> float:

@@ -1,0 +1,56 @@
+# Views of every cell. `make` builds them under build/; `make views` copies the
+# committed ones (netlists, LEF, symbols) from there; `make check` runs the
+# tests and the sign-off.
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+CELLS := cts_nmos cts_pmos pump_capacitor guard_ring
+SOURCES := $(wildcard rims/*.py rims/*/*.py rims/views/*.tcl)
+
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+ABSTRACTS := $(CELLS:%=build/lef/%.lef)
+SYMBOLS := $(CELLS:%=build/xschem/%.sym)
+
+.PHONY: all views test signoff check clean
+.DELETE_ON_ERROR:
+
+all: $(NETLISTS) $(LAYOUTS) $(ABSTRACTS) $(SYMBOLS)
+
+build/spice/%.spice: $(SOURCES)
+	$(PYTHON) -m rims.build netlist $* $@
+
+build/xschem/%.sym: $(SOURCES)
+	$(PYTHON) -m rims.build symbol $* $@
+
+build/gds/%.gds: $(SOURCES)
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KIT)/klayout klayout -zz -rd root=$(CURDIR) -rd cell=$* -rd out=$@ \
+		-r rims/views/draw_gds.py
+
+build/lef/%.lef: build/gds/%.gds rims/views/lef.tcl
+	@mkdir -p $(@D) build/magic
+	cd build/magic && RIMS_CELL=$* RIMS_GDS=$(CURDIR)/$< RIMS_LEF=$(CURDIR)/$@ \
+		magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc $(CURDIR)/rims/views/lef.tcl \
+		> $*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s $@
+
+views: all
+	cp $(NETLISTS) cells/
+	cp $(ABSTRACTS) lef/
+	cp $(SYMBOLS) xschem/
+
+test: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	$(SIGNOFF) run signoff/pumped_rail.toml
+
+check: test signoff
+
+clean:
+	rm -rf build
