@@ -1,0 +1,54 @@
+import pytest
+
+from rims.cells import CELLS
+from rims.cells.cts_nmos import CtsNmosParameters
+from rims.cells.cts_pmos import CtsPmosParameters
+from rims.cells.guard_ring import GuardRingParameters
+from rims.cells.pump_capacitor import PumpCapacitorParameters
+from rims.checks.netlist import parse
+from rims.params import Capacitor, Mosfet, ParameterError
+
+NMOS = Mosfet("sg13_lv_nmos", width=2.0, length=0.13, fingers=2)
+PMOS = Mosfet("sg13_lv_pmos", width=2.0, length=0.13, fingers=2)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_symbol_pins_follow_the_subcircuit(name):
+    cell = CELLS[name]()
+    (circuit,) = parse(cell.netlist()).values()
+    pins = [line.split("name=")[1].split()[0] for line in cell.symbol().splitlines() if line.startswith("B 5 ")]
+    assert tuple(pins) == circuit.ports == tuple(pin.name for pin in cell.pins)
+
+
+def test_pump_capacitor_is_30_pf_of_units_under_8_pf():
+    parameters = PumpCapacitorParameters()
+    assert parameters.unit.capacitance_pf <= 8.0
+    assert parameters.capacitance_pf == pytest.approx(30.0, rel=0.005)
+    netlist = CELLS["pump_capacitor"]().netlist()
+    assert netlist.count("cap_cmim") == 4 and " m=1" in netlist
+
+
+@pytest.mark.parametrize("make", [
+    lambda: CtsNmosParameters(switch=PMOS),
+    lambda: CtsNmosParameters(switch=Mosfet("sg13_lv_nmos", width=0.495, length=0.13)),
+    lambda: CtsPmosParameters(switch=NMOS),
+    lambda: CtsPmosParameters(body_switch=Mosfet("sg13_lv_pmos", width=1.0, length=0.13, fingers=2)),
+    lambda: CtsPmosParameters(body_switch=Mosfet("sg13_lv_pmos", width=5.005, length=0.13)),
+    lambda: PumpCapacitorParameters(unit=Capacitor(width=14.995, length=70.0)),
+    lambda: PumpCapacitorParameters(columns=0),
+    lambda: PumpCapacitorParameters(rows=9),
+    lambda: PumpCapacitorParameters(rows="2"),
+    lambda: GuardRingParameters(inner_width=0.995),
+    lambda: GuardRingParameters(p_ring_width=0.305),
+    lambda: GuardRingParameters(n_ring_width=0.785),
+    lambda: GuardRingParameters(ring_spacing=0.575),
+    lambda: GuardRingParameters(inner_height="10u"),
+])
+def test_cell_parameters_refuse_bad_values(make):
+    with pytest.raises(ParameterError):
+        make()
+
+
+def test_cell_refuses_parameters_of_another_cell():
+    with pytest.raises(TypeError):
+        CELLS["cts_nmos"](CtsPmosParameters())
