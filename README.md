@@ -1,0 +1,55 @@
+# RIMS
+
+RIMS is a Python library of typed layout primitives for IHP SG13G2 (1.2 V
+thin-oxide CMOS) and of the blocks built from them. Its first block is a pumped
+rail of 3.0 V, regulated for loads of 0 to 100 uA, with its own supply monitor.
+No thin-oxide device may see more than 1.32 V between any two terminals.
+
+Each cell is a Python class built from frozen, range-checked parameter
+dataclasses (`rims/params.py`). A bad size or an unknown device is refused when
+the parameters are built. Every cell writes four views.
+
+| View | Path | Made by | Committed |
+|---|---|---|---|
+| SPICE subcircuit | cells/NAME.spice | `python -m rims.build netlist` | yes |
+| GDS | build/gds/NAME.gds | `klayout -zz` with the kit's SG13_dev PCells | no |
+| LEF | lef/NAME.lef | Magic's `lef write` from the GDS | yes |
+| xschem symbol | xschem/NAME.sym | `python -m rims.build symbol` | yes |
+
+The committed netlists, abstracts and symbols are generated. `make views`
+copies them from build/, and the sign-off fails when a committed one differs
+from the one just built.
+
+## Cells
+
+| Cell | Contents | Pins |
+|---|---|---|
+| cts_nmos | sg13_lv_nmos in its own p-well over nBuLay, n-well ring | D, G, S, B (p-well), NW (ring) |
+| cts_pmos | sg13_lv_pmos whose n-well two small PMOS devices switch to the higher of A and B | A, B, G, NW |
+| pump_capacitor | four 7.5 pF cap_cmim units in parallel, 30 pF | TOP (TopMetal1), BOT (Metal5) |
+| guard_ring | p+ ring to VSS inside an n-well ring to VDD, around an empty box | VDD, VSS |
+
+## Tools
+
+The project needs the IHP SG13G2 kit in `$PDK_ROOT` (default /opt/pdk),
+KLayout, Magic, Netgen, ngspice, Python 3.11 and the sign-off command
+`signoff`. `signoff run signoff/pumped_rail.toml` is the project's sign-off.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the open list, signoff/pending.
+
+## Build and check
+
+`.ci/run` installs the Python package and its test tools and then runs the
+two commands below, as continuous integration does.
+
+```
+make            # builds every view of every cell under build/
+make check      # runs the tests and the whole sign-off
+```
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | findings against the plan and the test or run that covers each |
+| doc/ci_time.rst | how long each part of continuous integration takes |
