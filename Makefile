@@ -27,9 +27,11 @@ build/spice/%.spice: $(SOURCES)
 build/xschem/%.sym: $(SOURCES)
 	$(PYTHON) -m rims.build symbol $* $@
 
+# The kit's PCell library writes fixed file names into TMPDIR while it loads,
+# so parallel runs each get a folder of their own.
 build/gds/%.gds: $(SOURCES)
-	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(KIT)/klayout klayout -zz -rd root=$(CURDIR) -rd cell=$* -rd out=$@ \
+	@mkdir -p $(@D) build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(KIT)/klayout klayout -zz -rd root=$(CURDIR) -rd cell=$* -rd out=$@ \
 		-r rims/views/draw_gds.py
 
 build/lef/%.lef: build/gds/%.gds rims/views/lef.tcl
