@@ -1,0 +1,205 @@
+Design review
+=============
+
+This table follows the findings against the pumped rail plan and the test or
+run that covers each. The first ten (DR-1 to DR-10) come from the plan's own
+review. The six cases R2-1 to R2-6 come from a second reading of the plan that
+simulated nothing. We checked each of them with the plan's numbers, and case
+R2-2 also with a short simulation of the built cts_pmos cell.
+
+Where the covering bench or test does not exist yet, the row names the one
+that will cover it, and signoff/pending keeps that item open. A rule for a part
+that is not built yet stands in this table and in the reason of its open item.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - DR-1
+     - high
+     - Regulated at 3.0 V with a fixed 1.165 V clock swing, N12 sees 1.43 V
+       from gate to source at the start of P3, and more at start-up.
+     - The clock drivers run from VCLK, which sets the swing to
+       (VBUS + VDD) / 4, so the worst pair is VDD at every VBUS. Pump
+       capacitors are 30 pF and each stack middle node has 2 pF to VSS.
+     - The stress row of the sequence bench at three corners, and the node
+       level table of the pump document. Neither exists yet
+       (pumped_rail:spec:stress, unbuilt:cell:charge_pump).
+   * - DR-2
+     - high
+     - A single precharge PMOS on A2, B2, XOA, YOB or VBUS sees 1.8 V to
+       2.3 V while the pump runs.
+     - Single switches only on A1, B1, MA, MB, XA and YB. Two-device
+       stacks, with the middle node on MA or MB, on the others.
+     - The stress row (pumped_rail:spec:stress) and the precharge devices
+       in the node level table, both still open.
+   * - DR-3
+     - high
+     - With the pump off, PXO's well on VBUS = 0 V is forward biased by XOA
+       at VDD, which lifts VBUS over the session-end threshold.
+     - PXO gets a switched body, max(VBUS, XOA). The cts_pmos cell gives
+       it: tests/test_extracted.py shows both body switches connected as
+       drawn after extraction.
+     - The function bench rows and shutdown_ua
+       (pumped_rail:spec:function_table, pumped_rail:spec:shutdown_current).
+   * - DR-4
+     - high
+     - In shutdown the 200 kOhm ID_IN pull-up draws 6 uA to 8 uA into a
+       grounded ID_IN, against 1 uA.
+     - The pull-up is disconnected in shutdown and ID_OUT is 0 there.
+     - function.shutdown_ua with ID_IN grounded and open
+       (pumped_rail:spec:shutdown_current).
+   * - DR-5
+     - high
+     - At the unloaded point the sizing comparison sees only C / (C + Cpar),
+       so a factor of two in C, f or I passes a 15% test.
+     - open_loop runs at 0 and 100 uA, and the sizing test compares the
+       unloaded level and the load drop.
+     - The sizing test (unbuilt:check:sizing).
+   * - DR-6
+     - high
+     - At zero load the 3.53 V pump's packets and slope give 130 mV of
+       upper excursion against 120 mV.
+     - With VCLK the headroom is 0.3 V. Loop delay stays below 30 ns and
+       the set point sits 20 mV low.
+     - vout_min and vout_max of the regulation bench at three corners, and
+       the offset row (pumped_rail:spec:regulated_low, regulated_high,
+       comparator_offset).
+   * - DR-7
+     - medium
+     - The slow path was limited at the cold corner with 4.5 uA of load,
+       while the string draws 2.73 uA and the bias peaks hot, so the rail
+       parks at 3.17 V to 3.29 V.
+     - Slow path below 0.3 MHz at every corner, 0.15 MHz nominal and at
+       most 0.25 MHz at 125 C. Fast path at least 18 MHz.
+     - The regulation bench at zero load, three corners
+       (pumped_rail:spec:regulated_high).
+   * - DR-8
+     - medium
+     - A hysteretic loop gives about 90 mV of ripple at 100 uA against the
+       30 mV stretch row.
+     - None in this plan. The stretch row is measured and printed.
+     - The ripple row (unbuilt:spec:ripple).
+   * - DR-9
+     - high
+     - The benches as first defined need about 110 core-minutes of CI time
+       before builds and tests.
+     - Benches cut to one regulation run per corner, one sequence bench and
+       Monte Carlo on small cells, with a measured time table and a budget
+       of 80 core-minutes.
+     - doc/ci_time.rst, which grows with every bench, and the CI wall time.
+   * - DR-10
+     - medium
+     - Quarter-size pump capacitors still pass the unloaded row at 3.34 V.
+     - The fault entry names regulated_low.
+     - The quarter-capacitor fault (unbuilt:fault:quarter_pump_caps).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Status
+     - Failing case
+     - Rule for the part
+     - Covered by
+   * - R2-1
+     - holds, not built yet
+     - On disable the clocks stay on the fast path with VCLK following
+       VBUS, so the pump still delivers f (C + Cpar) H. At 25 MHz and
+       VBUS = 3.0 V that is 25 MHz x 30.9 pF x 0.3 V = 232 uA against the
+       200 uA sink, and VBUS settles near 3.08 V (2.88 V at 18 MHz). The
+       clocks never stop and later enables are ignored.
+     - The disable path must bring VBUS down to VDD at every corner. Either
+       the sink carries more than the fast-path current at VBUS = VDD
+       (0.93 mA at 25 MHz, H = 1.2 V), or the clock swing drops so that the
+       open-circuit level falls below VBUS. The sequence bench fails unless
+       VBUS reaches VDD and the clocks stop.
+     - The sequence bench (pumped_rail:spec:enable) and the control cell
+       (unbuilt:cell:control).
+   * - R2-2
+     - holds, not built yet
+     - In shutdown with VBUS held at 2.3 V, PO has its source on VBUS and
+       its gate on XOA, held at VDD, so it conducts from VBUS into A2 and
+       through the hold stack into VDD. PXO does the same into XOA.
+     - While the pump is off, XOA and YOB are held at the higher of VDD and
+       VBUS, with the wells and gates of their hold stacks to match. The
+       function bench limits the VBUS input current and the magnitude of the
+       VDD current.
+     - The project's stretch row off_vbus_backflow simulates the extracted
+       cts_pmos as PO in this state. ``signoff sim signoff/pumped_rail.toml
+       off_backflow`` gave 6.4 mA at tt, 4.8 mA at slow and 8.7 mA at fast,
+       against 1 uA, with the body switches holding the well at VBUS. The
+       block-level rows stay open (pumped_rail:spec:function_table,
+       shutdown_current).
+   * - R2-3
+     - holds, not built yet
+     - The block is enabled with VBUS still near 2.4 V from outside, since
+       150 pF through the 1 MOhm string decays in 150 us. The VBUS
+       precharge stack turns on with its gates near 0 V, and the device at
+       VBUS sees up to 2.4 V from gate to source.
+     - On enable, VBUS is first discharged to VDD by the stress-safe sink,
+       and the precharge stack turns on only when VBUS is at or below VDD.
+       The sequence bench adds an enable from 2.4 V.
+     - The sequence bench (pumped_rail:spec:stress, enable).
+   * - R2-4
+     - holds, not built yet
+     - A B device leaves shutdown with ID_IN floated down to 0 V. The
+       200 kOhm pull-up charges 10 pF of pin capacitance with a time
+       constant of 2 us, so ID_IN reads 0 for about 2 us x ln 2 = 1.4 us.
+       The logic sees pump on, precharges VBUS and starts the clocks, and
+       ID_OUT reports device A.
+     - After SHDN_N rises, the pump enable is blocked for a fixed time of
+       about 4 us while the pull-up settles. The datasheet states the
+       largest ID_IN capacitance and the ID_OUT valid time, and the function
+       bench runs this sequence.
+     - The function bench (pumped_rail:spec:function_table), the control
+       cell and the datasheet (unbuilt:view:datasheet).
+   * - R2-5
+     - holds, not built yet
+     - The regulation and stress rows are run without mismatch. A run that
+       peaks at 3.11 V passes, yet the comparator offset that its own row
+       allows (6 mV at the tap, 30 mV at VBUS) and the 9 mV divider error
+       take it to 3.149 V against 3.12 V. An error in V counts twice in the
+       stress, and no row limits the VCLK amplifier's offset.
+     - The regulation bench is repeated with VREF shifted by +8 mV and
+       -8 mV, and the sequence bench with the VCLK regulator's 3-sigma
+       error raising V. The worst figures are reported against the same
+       limits.
+     - The regulation and sequence benches
+       (pumped_rail:spec:regulated_low, regulated_high, stress).
+   * - R2-6
+     - holds, not built yet
+     - The stress figure covers Vgs, Vgd and Vds only. A sink stack of
+       ordinary NMOS devices with bodies at VSS can keep those below
+       1.32 V while its top device has 3.0 V from drain to body.
+     - The project's stress command counts all six terminal pairs, Vgb,
+       Vdb and Vsb included, against the same 1.32 V. Stacked devices above
+       VDD sit in isolated wells tied to their local source, as cts_nmos
+       allows through its B pin.
+     - The stress command and the sequence bench
+       (pumped_rail:spec:stress).
+
+Limits of the cells built so far
+--------------------------------
+
+The guard_ring cell holds no device, and signoff's LVS refuses a schematic
+without one. Its LVS item stays open with a reason that starts with 'tool:',
+and tests/test_extracted.py stands in: the extracted netlist has VDD and VSS
+as two nets with nothing but wiring capacitance between them.
+
+The isolated well of cts_nmos and the n-well of cts_pmos form junctions that
+Magic does not extract, so their capacitance and leakage are missing from the
+extracted netlists. We have not estimated them yet. The pump benches should
+add them before the aux nodes, with 0.5 pF each, are sized.
