@@ -33,9 +33,12 @@ class Cell:
     def draw(self, canvas) -> None:
         raise NotImplementedError
 
+    @property
+    def source(self) -> str:
+        return f"rims/cells/{self.name}.py"
+
     def netlist(self) -> str:
-        source = f"rims/cells/{self.name}.py"
-        return spice.subckt(self.name, [pin.name for pin in self.pins], self.devices(), source)
+        return spice.subckt(self.name, [pin.name for pin in self.pins], self.devices(), self.source)
 
     def symbol(self) -> str:
-        return xschem.symbol(self.name, [(pin.name, pin.direction) for pin in self.pins])
+        return xschem.symbol(self.name, [(pin.name, pin.direction) for pin in self.pins], self.source)

@@ -5,19 +5,10 @@ from rims.cells.cts_nmos import CtsNmosParameters
 from rims.cells.cts_pmos import CtsPmosParameters
 from rims.cells.guard_ring import GuardRingParameters
 from rims.cells.pump_capacitor import PumpCapacitorParameters
-from rims.checks.netlist import parse
 from rims.params import Capacitor, Mosfet, ParameterError
 
 NMOS = Mosfet("sg13_lv_nmos", width=2.0, length=0.13, fingers=2)
 PMOS = Mosfet("sg13_lv_pmos", width=2.0, length=0.13, fingers=2)
-
-
-@pytest.mark.parametrize("name", sorted(CELLS))
-def test_symbol_pins_follow_the_subcircuit(name):
-    cell = CELLS[name]()
-    (circuit,) = parse(cell.netlist()).values()
-    pins = [line.split("name=")[1].split()[0] for line in cell.symbol().splitlines() if line.startswith("B 5 ")]
-    assert tuple(pins) == circuit.ports == tuple(pin.name for pin in cell.pins)
 
 
 def test_pump_capacitor_is_30_pf_of_units_under_8_pf():

@@ -1,8 +1,9 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
-K {type=subcircuit
+K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
+generated="by rims from rims/cells/guard_ring.py; do not edit"
 }
 V {}
 S {}

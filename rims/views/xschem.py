@@ -7,7 +7,9 @@ PIN_LAYER = 5
 LINE_LAYER = 4
 
 
-def symbol(name: str, pins: list[tuple[str, str]]) -> str:
+def symbol(name: str, pins: list[tuple[str, str]], source: str) -> str:
+    """The symbol is a primitive, so xschem writes only the instance line and the
+    cell's netlist comes from the library's SPICE view."""
     left = [pin for pin in pins if pin[1] == "in"]
     right = [pin for pin in pins if pin[1] != "in"]
     rows = max(len(left), len(right), 1)
@@ -16,9 +18,10 @@ def symbol(name: str, pins: list[tuple[str, str]]) -> str:
     lines = [
         "v {xschem version=3.4.5 file_version=1.2}",
         "G {}",
-        "K {type=subcircuit",
+        "K {type=primitive",
         'format="@name @pinlist @symname"',
         "template=\"name=x1\"",
+        f"generated=\"by rims from {source}; do not edit\"",
         "}",
         "V {}",
         "S {}",
