@@ -22,10 +22,12 @@ class Cell:
     pins: ClassVar[tuple[Pin, ...]]
     Parameters: ClassVar[type]
 
-    def __init__(self, parameters: object | None = None):
+    def __init__(self, parameters: object | None = None, name: str | None = None):
         self.parameters = self.Parameters() if parameters is None else parameters
         if not isinstance(self.parameters, self.Parameters):
             raise TypeError(f"{self.name} takes {self.Parameters.__name__}, got {type(parameters).__name__}")
+        if name is not None:
+            self.name = name
 
     def devices(self) -> list[str]:
         raise NotImplementedError
@@ -35,7 +37,7 @@ class Cell:
 
     @property
     def source(self) -> str:
-        return f"rims/cells/{self.name}.py"
+        return type(self).__module__.replace(".", "/") + ".py"
 
     def netlist(self) -> str:
         return spice.subckt(self.name, [pin.name for pin in self.pins], self.devices(), self.source)

@@ -4,9 +4,9 @@ import sys
 
 sys.path.insert(0, root)  # noqa: F821
 
-from rims.cells import CELLS  # noqa: E402
+from rims.sizes import make_cell  # noqa: E402
 from rims.views.gds import Canvas  # noqa: E402
 
 canvas = Canvas(cell)  # noqa: F821
-CELLS[cell]().draw(canvas)  # noqa: F821
+make_cell(cell).draw(canvas)  # noqa: F821
 canvas.write(out)  # noqa: F821

@@ -71,8 +71,9 @@ def routed_mos(canvas: Canvas, device: Mosfet, x: float, y: float) -> MosPorts:
 
     # gates
     middle = (gates[0].left + gates[-1].right) / 2
-    poly_left = min(gates[0].left, middle - 0.15)
-    poly_right = max(gates[-1].right, middle + 0.15)
+    # a bar of at least 0.36 um keeps the gate's Metal1 over its minimum area
+    poly_left = min(gates[0].left, middle - 0.18)
+    poly_right = max(gates[-1].right, middle + 0.18)
     canvas.rect("GatPoly", Box(poly_left, top + 0.12, poly_right, top + 0.5))
     contacts = Box(poly_left + 0.07, top + 0.24, poly_right - 0.07, top + 0.4)
     contact_row(canvas, contacts)
@@ -85,12 +86,14 @@ def routed_mos(canvas: Canvas, device: Mosfet, x: float, y: float) -> MosPorts:
 
     # drains
     drain_bottom = top + 0.66
+    drain_left, drain_right = left, right
     for strip in strips[1::2]:
         cx, cy = strip.centre[0], y + device.width / 2
         canvas.rect("Metal1", Box(cx - 0.105, cy - 0.145, cx + 0.105, cy + 0.145))
         canvas.rect("Via1", Box(cx - VIA1 / 2, cy - VIA1 / 2, cx + VIA1 / 2, cy + VIA1 / 2))
         canvas.rect("Metal2", Box(cx - 0.1, cy - VIA1 / 2 - 0.05, cx + 0.1, drain_bottom))
-    drain = canvas.rect("Metal2", Box(left, drain_bottom, right, drain_bottom + 0.3))
+        drain_left, drain_right = min(drain_left, cx - 0.1), max(drain_right, cx + 0.1)
+    drain = canvas.rect("Metal2", Box(drain_left, drain_bottom, drain_right, drain_bottom + 0.3))
 
     outline = Box(min(left, poly_left, placed.bbox().left), y - 0.8, max(right, poly_right, placed.bbox().right),
                   drain_bottom + 0.3)

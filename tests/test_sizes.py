@@ -1,0 +1,42 @@
+"""Every size of rims/sizes.py is built and put through signoff's DRC and LVS."""
+
+import os
+import subprocess
+from pathlib import Path
+
+from rims.sizes import SIZES, make_cell
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def config(name: str, cells: list[str]) -> Path:
+    path = ROOT / "build" / "sizes" / f"{name}.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    listed = ", ".join(f'"{cell}"' for cell in cells)
+    path.write_text(f'include = "signoff/pumped_rail.limits.toml"\nname = "{name}"\n\n'
+                    f'[library]\ncells = [{listed}]\nlayout = "build/gds/{{cell}}.gds"\n'
+                    f'schematic = "build/spice/{{cell}}.spice"\n')
+    return path.relative_to(ROOT)
+
+
+def signoff(path: Path, check: str) -> str:
+    result = subprocess.run(["signoff", "run", str(path), "--only", check], cwd=ROOT, capture_output=True,
+                            text=True, timeout=900)
+    lines = result.stdout.strip().splitlines()
+    assert result.returncode == 0 and lines and lines[-1].startswith("SIGNOFF PARTIAL"), result.stdout + result.stderr
+    return result.stdout
+
+
+def test_every_size_is_clean():
+    targets = [f"build/{view}/{name}.{view}" for name in SIZES for view in ("gds", "spice")]
+    jobs = str(os.cpu_count() or 2)
+    built = subprocess.run(["make", "-s", "-j", jobs, *targets], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert built.returncode == 0, built.stdout + built.stderr
+
+    # a guard ring holds no device, which signoff's LVS refuses, so rings go through DRC only
+    with_devices = [name for name in SIZES if make_cell(name).devices()]
+    assert len(with_devices) == len(SIZES) - 2
+    drc = signoff(config("sizes-drc", list(SIZES)), "drc")
+    lvs = signoff(config("sizes-lvs", with_devices), "lvs")
+    assert f"{len(SIZES)} of {len(SIZES)} items passed" in drc
+    assert f"{len(with_devices)} of {len(with_devices)} items passed" in lvs
