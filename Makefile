@@ -9,6 +9,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 CELLS := cts_nmos cts_pmos pump_capacitor guard_ring
+SIZES := $(shell $(PYTHON) -m rims.build sizes)
 SOURCES := $(wildcard rims/*.py rims/*/*.py rims/views/*.tcl)
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
@@ -16,23 +17,26 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 ABSTRACTS := $(CELLS:%=build/lef/%.lef)
 SYMBOLS := $(CELLS:%=build/xschem/%.sym)
 
-.PHONY: all views test signoff check clean
+.PHONY: all views sizes test signoff check clean
 .DELETE_ON_ERROR:
 
 all: $(NETLISTS) $(LAYOUTS) $(ABSTRACTS) $(SYMBOLS)
 
-build/spice/%.spice: $(SOURCES)
-	$(PYTHON) -m rims.build netlist $* $@
+# the cells again at other sizes, for tests/test_sizes.py
+sizes: $(SIZES:%=build/sizes/gds/%.gds) $(SIZES:%=build/sizes/spice/%.spice)
+
+build/%.spice: $(SOURCES)
+	$(PYTHON) -m rims.build netlist $(notdir $*) $@
 
 build/xschem/%.sym: $(SOURCES)
 	$(PYTHON) -m rims.build symbol $* $@
 
 # The kit's PCell library writes fixed file names into TMPDIR while it loads,
 # so parallel runs each get a folder of their own.
-build/gds/%.gds: $(SOURCES)
-	@mkdir -p $(@D) build/tmp/$*
-	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(KIT)/klayout klayout -zz -rd root=$(CURDIR) -rd cell=$* -rd out=$@ \
-		-r rims/views/draw_gds.py
+build/%.gds: $(SOURCES)
+	@mkdir -p $(@D) build/tmp/$(notdir $*)
+	TMPDIR=$(CURDIR)/build/tmp/$(notdir $*) KLAYOUT_PATH=$(KIT)/klayout klayout -zz -rd root=$(CURDIR) \
+		-rd cell=$(notdir $*) -rd out=$@ -r rims/views/draw_gds.py
 
 build/lef/%.lef: build/gds/%.gds rims/views/lef.tcl
 	@mkdir -p $(@D) build/magic

@@ -14,8 +14,8 @@ def config(name: str, cells: list[str]) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     listed = ", ".join(f'"{cell}"' for cell in cells)
     path.write_text(f'include = "signoff/pumped_rail.limits.toml"\nname = "{name}"\n\n'
-                    f'[library]\ncells = [{listed}]\nlayout = "build/gds/{{cell}}.gds"\n'
-                    f'schematic = "build/spice/{{cell}}.spice"\n')
+                    f'[library]\ncells = [{listed}]\nlayout = "build/sizes/gds/{{cell}}.gds"\n'
+                    f'schematic = "build/sizes/spice/{{cell}}.spice"\n')
     return path.relative_to(ROOT)
 
 
@@ -28,9 +28,8 @@ def signoff(path: Path, check: str) -> str:
 
 
 def test_every_size_is_clean():
-    targets = [f"build/{view}/{name}.{view}" for name in SIZES for view in ("gds", "spice")]
     jobs = str(os.cpu_count() or 2)
-    built = subprocess.run(["make", "-s", "-j", jobs, *targets], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    built = subprocess.run(["make", "-s", "-j", jobs, "sizes"], cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert built.returncode == 0, built.stdout + built.stderr
 
     # a guard ring holds no device, which signoff's LVS refuses, so rings go through DRC only
