@@ -32,15 +32,17 @@ from the one just built.
 ## Tools
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT` (default /opt/pdk),
-KLayout, Magic, Netgen, ngspice, Python 3.11 and the sign-off command
+KLayout, Magic, Netgen, ngspice, xschem, Python 3.11 with this package
+installed (`python3 -m pip install -e '.[test]'`) and the sign-off command
 `signoff`. `signoff run signoff/pumped_rail.toml` is the project's sign-off.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the open list, signoff/pending.
 
 ## Build and check
 
-`.ci/run` installs the Python package and its test tools and then runs the
-two commands below, as continuous integration does.
+`.ci/run` installs the Python package and its test tools, checks that the
+tools and the kit are there, and then runs the two commands below, as
+continuous integration does.
 
 ```
 make            # builds every view of every cell under build/
@@ -51,5 +53,6 @@ make check      # runs the tests and the whole sign-off
 
 | Document | Contents |
 |---|---|
+| doc/primitives.rst | the primitive cells, their pins, parameters and drawing |
 | doc/design_review.rst | findings against the plan and the test or run that covers each |
 | doc/ci_time.rst | how long each part of continuous integration takes |
