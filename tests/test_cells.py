@@ -16,7 +16,7 @@ def test_pump_capacitor_is_30_pf_of_units_under_8_pf():
     assert parameters.unit.capacitance_pf <= 8.0
     assert parameters.capacitance_pf == pytest.approx(30.0, rel=0.005)
     netlist = CELLS["pump_capacitor"]().netlist()
-    assert netlist.count("cap_cmim") == 4 and " m=1" in netlist
+    assert netlist.count("cap_cmim") == 4 and " m=" not in netlist
 
 
 @pytest.mark.parametrize("make", [

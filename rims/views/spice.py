@@ -7,15 +7,15 @@ from rims.params import Capacitor, Mosfet, Resistor
 
 def mos(name: str, drain: str, gate: str, source: str, body: str, device: Mosfet) -> str:
     return (f"X{name} {drain} {gate} {source} {body} {device.model} "
-            f"w={device.total_width:g}u l={device.length:g}u ng={device.fingers} m=1")
+            f"w={device.total_width:g}u l={device.length:g}u ng={device.fingers}")
 
 
 def cmim(name: str, top: str, bottom: str, device: Capacitor) -> str:
-    return f"X{name} {top} {bottom} {device.model} w={device.width:g}u l={device.length:g}u m=1"
+    return f"X{name} {top} {bottom} {device.model} w={device.width:g}u l={device.length:g}u"
 
 
 def resistor(name: str, plus: str, minus: str, body: str, device: Resistor) -> str:
-    return f"X{name} {plus} {minus} {body} {device.model} w={device.width:g}u l={device.length:g}u m=1"
+    return f"X{name} {plus} {minus} {body} {device.model} w={device.width:g}u l={device.length:g}u"
 
 
 def subckt(name: str, pins: list[str], lines: list[str], source: str) -> str:
