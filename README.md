@@ -42,7 +42,8 @@ means that everything that failed is on the open list, signoff/pending.
 
 `.ci/run` installs the Python package and its test tools, checks that the
 tools and the kit are there, and then runs the two commands below, as
-continuous integration does.
+continuous integration does. `make check` runs `make test` and then
+`signoff run signoff/pumped_rail.toml`, and fails when either fails.
 
 ```
 make            # builds every view of every cell under build/
