@@ -1,12 +1,13 @@
 CI time
 =======
 
-This table gives how long each part of ``.ci/run`` took on a clean clone, on
-the CI machine of the session that added the four primitive cells (8 cores).
-The times come from the step lines that ``.ci/run`` prints at its end and from
-the check lines of ``signoff run``, which count whole seconds. Processor time
-adds all cores, so it is the figure to hold against the plan's budget of
-80 core-minutes for the sign-off benches and faults.
+This table gives how long each part of ``.ci/run`` took in one run on a clean
+clone of the commit that made it call ``make check``, on an 8-core machine.
+The step times come from the lines that ``.ci/run`` prints at its end. Inside
+the check step, the test time is pytest's own and the sign-off times are the
+check lines of ``signoff run``, which count whole seconds. Processor time adds
+all cores, so it is the figure to hold against the plan's budget of 80
+core-minutes for the sign-off benches and faults.
 
 .. list-table::
    :header-rows: 1
@@ -15,32 +16,29 @@ adds all cores, so it is the figure to hold against the plan's budget of
      - Wall time
      - Processor time
    * - install (pip, with the tool and kit checks)
-     - 4.4 s
-     - 4.3 s
-   * - build (``make all``, four cells, four views each)
-     - 3.0 s
-     - 12.3 s
-   * - tests (``make test``, 70 tests)
-     - 15.7 s
-     - 49.5 s
-   * - of which tests/test_sizes.py (nine sizes, DRC and LVS)
-     - 8.6 s
+     - 5.4 s
+     - 4.9 s
+   * - build (``make``, four cells, four views each)
+     - 3.9 s
+     - 15.3 s
+   * - check (``make check``, the tests and then the sign-off)
+     - 20.4 s
+     - 65.5 s
+   * - of which tests (70, pytest's time)
+     - 13.1 s
      -
-   * - sign-off (``signoff run signoff/pumped_rail.toml``)
-     - 8.0 s
-     - 18.9 s
-   * - of which drc
-     - 7 s
+   * - of which sign-off drc
+     - 6 s
      -
-   * - of which lvs, pex and spec (the off_backflow bench at three corners)
+   * - of which sign-off lvs, pex and spec (the off_backflow bench at three corners)
      - 1 s each
      -
-   * - of which lock, lef and rebuilt
+   * - of which sign-off lock, lef and rebuilt
      - under 1 s
      -
    * - whole run
-     - 31 s
-     - 85 s
+     - 30 s
+     - 86 s
 
 The sign-off has no bench of the block yet, so nearly all of the 80
 core-minute budget is still free.
