@@ -1,6 +1,6 @@
 # Views of every cell. `make` builds them under build/; `make views` copies the
 # committed ones (netlists, LEF, symbols) from there; `make check` runs the
-# tests and the sign-off.
+# tests, the layout query and the sign-off.
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -8,16 +8,19 @@ KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-CELLS := cts_nmos cts_pmos pump_capacitor guard_ring
+CELLS := cts_nmos cts_pmos pump_capacitor guard_ring matched_pair current_mirror resistor_string clock_route
 SIZES := $(shell $(PYTHON) -m rims.build sizes)
 SOURCES := $(wildcard rims/*.py rims/*/*.py rims/views/*.tcl)
+
+# cells whose layouts carry guard rings or clock shields, for the layout query
+QUERIED := guard_ring resistor_string clock_route
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 ABSTRACTS := $(CELLS:%=build/lef/%.lef)
 SYMBOLS := $(CELLS:%=build/xschem/%.sym)
 
-.PHONY: all views sizes test signoff check clean
+.PHONY: all views sizes test query signoff check clean
 .DELETE_ON_ERROR:
 
 all: $(NETLISTS) $(LAYOUTS) $(ABSTRACTS) $(SYMBOLS)
@@ -53,10 +56,15 @@ views: all
 test: all
 	$(PYTHON) -m pytest -q
 
+query: $(QUERIED:%=build/gds/%.gds)
+	@status=0; for cell in $(QUERIED); do \
+		echo "$$cell"; $(PYTHON) -m rims.checks.layout_query build/gds/$$cell.gds || status=1; \
+	done; exit $$status
+
 signoff: all
 	$(SIGNOFF) run signoff/pumped_rail.toml
 
-check: test signoff
+check: test query signoff
 
 clean:
 	rm -rf build

@@ -7,11 +7,15 @@ tests/test_sizes.py builds them all and runs signoff's DRC and LVS on them.
 from __future__ import annotations
 
 from rims.cells import CELLS
+from rims.cells.clock_route import ClockRoute, ClockRouteParameters
 from rims.cells.cts_nmos import CtsNmos, CtsNmosParameters
 from rims.cells.cts_pmos import CtsPmos, CtsPmosParameters
+from rims.cells.current_mirror import CurrentMirror, CurrentMirrorParameters
 from rims.cells.guard_ring import GuardRing, GuardRingParameters
+from rims.cells.matched_pair import MatchedPair, MatchedPairParameters
 from rims.cells.pump_capacitor import PumpCapacitor, PumpCapacitorParameters
-from rims.params import Capacitor, Mosfet
+from rims.cells.resistor_string import ResistorString, ResistorStringParameters
+from rims.params import Capacitor, Mosfet, Resistor
 
 
 def _nmos(width: float, length: float, fingers: int) -> Mosfet:
@@ -32,6 +36,16 @@ SIZES = {
     "pump_capacitor_row": (PumpCapacitor, PumpCapacitorParameters(Capacitor(15.0, 20.0), columns=3, rows=1)),
     "guard_ring_small": (GuardRing, GuardRingParameters(1.0, 1.0, 0.31, 0.79, 0.58)),
     "guard_ring_wide": (GuardRing, GuardRingParameters(33.3, 7.05, 2.0, 3.0, 1.5)),
+    "matched_pair_pmos": (MatchedPair, MatchedPairParameters(_pmos(1.0, 0.13, 8))),
+    "matched_pair_long": (MatchedPair, MatchedPairParameters(_nmos(0.5, 5.0, 4))),
+    "current_mirror_ratio4": (CurrentMirror, CurrentMirrorParameters(_pmos(1.0, 0.13, 2), ratio=4)),
+    "current_mirror_wide": (CurrentMirror, CurrentMirrorParameters(_nmos(10.0, 0.5, 6), ratio=2)),
+    "clock_route_metal2": (ClockRoute, ClockRouteParameters(length=37.5, layer="Metal2", clock_width=0.6,
+                                                            shield_width=0.2, shield_spacing=0.24)),
+    "resistor_string_three_taps": (ResistorString, ResistorStringParameters(
+        (0.600, 0.350, 0.150), Resistor("rppd", 2.0, 20.0), units=20, rows=2)),
+    "resistor_string_eight_taps": (ResistorString, ResistorStringParameters(
+        (0.800, 0.667, 0.533, 0.400, 0.299, 0.200, 0.107, 0.056), Resistor("rppd", 0.5, 5.0), units=375, rows=5)),
 }
 
 

@@ -4,6 +4,8 @@ import os
 import subprocess
 from pathlib import Path
 
+from rims.cells.clock_route import ClockRoute
+from rims.cells.guard_ring import GuardRing
 from rims.sizes import SIZES, make_cell
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,9 +34,11 @@ def test_every_size_is_clean():
     built = subprocess.run(["make", "-s", "-j", jobs, "sizes"], cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert built.returncode == 0, built.stdout + built.stderr
 
-    # a guard ring holds no device, which signoff's LVS refuses, so rings go through DRC only
-    with_devices = [name for name in SIZES if make_cell(name).devices()]
-    assert len(with_devices) == len(SIZES) - 2
+    # guard rings and clock routes hold no device, which signoff's LVS refuses, so they go through DRC only
+    without_devices = [name for name, (cls, _) in SIZES.items() if cls in (GuardRing, ClockRoute)]
+    with_devices = [name for name in SIZES if name not in without_devices]
+    assert all(make_cell(name).devices() for name in with_devices)
+    assert not any(make_cell(name).devices() for name in without_devices)
     drc = signoff(config("sizes-drc", list(SIZES)), "drc")
     lvs = signoff(config("sizes-lvs", with_devices), "lvs")
     assert f"{len(SIZES)} of {len(SIZES)} items passed" in drc

@@ -46,6 +46,9 @@ class GuardRing(Cell):
 
         p = self.parameters
         inner = Box(0.0, 0.0, p.inner_width, p.inner_height)
+        canvas.expect_guard_ring("p+ ring", "p", "VSS", inner)
+        canvas.expect_guard_ring("n-well ring", "n", "VDD", inner.grown(p.p_ring_width + p.ring_spacing))
+
         p_outer = tap_ring(canvas, inner, p.p_ring_width, "p")
         n_inner = p_outer.grown(p.ring_spacing)
         n_outer = tap_ring(canvas, n_inner, p.n_ring_width, "n")

@@ -131,3 +131,98 @@ def tap_ring(canvas: Canvas, inner: Box, width: float, kind: str) -> Box:
     for side in sides[2:]:
         contact_row(canvas, Box(side.left + 0.07, side.bottom + clear, side.right - 0.07, side.top - clear))
     return outer
+
+
+BAR_WIDTH = 0.4
+BAR_PITCH = 0.8
+
+
+@dataclass
+class FingerRow:
+    """A routed row: a Metal3 bar per net, and the tap's Metal1."""
+
+    bars: dict[str, Box]
+    tap: Box
+    outline: Box
+
+
+def finger_row(canvas: Canvas, model: str, width: float, length: float, gates: list[str], strips: list[str],
+               tie_net: str) -> FingerRow:
+    """One kit device of len(gates) fingers, with every finger's gate and
+    every diffusion strip wired on its own to a Metal3 bar of its net.
+
+    Strip nets go to bars below the row and gate nets to bars above it, in
+    the order they first appear. Gates on tie_net go straight up on Metal1
+    to the substrate or well tap above the bars, which is tie_net's pin. A
+    net found both above and below gets one bar on each side, joined at the
+    left end.
+    """
+    if len(strips) != len(gates) + 1:
+        raise ValueError(f"{len(gates)} fingers need {len(gates) + 1} strips, got {len(strips)}")
+    pmos = model == "sg13_lv_pmos"
+    placed = canvas.place("pmos" if pmos else "nmos", 0.0, 0.0, w=width * len(gates), l=length, ng=len(gates))
+    strip_boxes = [box for box in placed.boxes("Metal1") if box.height > 0.2]
+    gate_boxes = placed.boxes("GatPoly")
+    if len(strip_boxes) != len(strips) or len(gate_boxes) != len(gates):
+        raise RuntimeError(f"the PCell drew {len(strip_boxes)} strips and {len(gate_boxes)} gates")
+    top = width
+    left, right = strip_boxes[0].left - 0.3, strip_boxes[-1].right + 0.3
+
+    below = list(dict.fromkeys(strips))
+    above = list(dict.fromkeys(net for net in gates if net != tie_net))
+    joined = [net for net in above if net in below]
+    link_x = left - 0.5
+    bars = {}
+
+    def bar(net: str, y: float, key: str) -> Box:
+        start = link_x - BAR_WIDTH / 2 if net in joined else left
+        bars[key] = canvas.rect("Metal3", Box(start, y - BAR_WIDTH / 2, right, y + BAR_WIDTH / 2))
+        return bars[key]
+
+    def via2(x: float, y: float) -> None:
+        canvas.rect("Via2", Box(x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2))
+
+    # strips down to their bars
+    lower = {net: bar(net, -0.6 - index * BAR_PITCH, f"{net} below") for index, net in enumerate(below)}
+    for net, strip in zip(strips, strip_boxes):
+        cx, cy = strip.centre
+        canvas.rect("Metal1", Box(cx - 0.105, cy - 0.145, cx + 0.105, cy + 0.145))
+        canvas.rect("Via1", Box(cx - VIA1 / 2, cy - VIA1 / 2, cx + VIA1 / 2, cy + VIA1 / 2))
+        bar_y = lower[net].centre[1]
+        canvas.rect("Metal2", Box(cx - 0.1, bar_y - VIA1 / 2 - 0.05, cx + 0.1, cy + VIA1 / 2 + 0.05))
+        via2(cx, bar_y)
+
+    # gates up to their bars, or to the tap
+    upper = {net: bar(net, top + 1.2 + index * BAR_PITCH, f"{net} above") for index, net in enumerate(above)}
+    tap_y = top + 1.2 + len(above) * BAR_PITCH + 0.3
+    for net, gate in zip(gates, gate_boxes):
+        cx = gate.centre[0]
+        half = max(gate.width, 0.3) / 2
+        canvas.rect("GatPoly", Box(cx - half, top + 0.12, cx + half, top + 0.5))
+        canvas.rect("Cont", Box(cx - CONTACT / 2, top + 0.24, cx + CONTACT / 2, top + 0.4))
+        if net == tie_net:
+            canvas.rect("Metal1", Box(cx - 0.13, top + 0.19, cx + 0.13, tap_y + 0.5))
+            continue
+        canvas.rect("Metal1", Box(cx - 0.13, top + 0.19, cx + 0.13, top + 0.84))
+        canvas.rect("Via1", Box(cx - VIA1 / 2, top + 0.6, cx + VIA1 / 2, top + 0.6 + VIA1))
+        bar_y = upper[net].centre[1]
+        canvas.rect("Metal2", Box(cx - 0.1, top + 0.55, cx + 0.1, bar_y + VIA1 / 2 + 0.05))
+        via2(cx, bar_y)
+
+    # nets with a bar on both sides
+    for net in joined:
+        canvas.rect("Metal3", Box(link_x - BAR_WIDTH / 2, lower[net].bottom, link_x + BAR_WIDTH / 2, upper[net].top))
+
+    # tap across the row
+    tap_width = right - left
+    if pmos:
+        tap = canvas.place("ntap1", left, tap_y, w=tap_width, l=1.0)
+    else:
+        tap = canvas.place("ptap1", left, tap_y, w=tap_width, l=0.78)
+    tap_metal = max(tap.boxes("Metal1"), key=lambda b: b.width * b.height)
+    if pmos:
+        canvas.rect("NWell", Box(left - 0.31, -0.31, right + 0.31, tap.bbox().top))
+
+    bottom = min(box.bottom for box in bars.values())
+    outline = Box(min(link_x - BAR_WIDTH / 2, left - 0.31), bottom, right + 0.31, tap.bbox().top)
+    return FingerRow(bars=bars, tap=tap_metal, outline=outline)

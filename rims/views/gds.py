@@ -7,6 +7,9 @@ wiring can follow the device as the kit drew it.
 
 from __future__ import annotations
 
+import json
+from pathlib import Path
+
 import pya
 
 LAYERS = {
@@ -31,6 +34,8 @@ LAYERS = {
     "MIM": (36, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "Via4": (66, 0),
     "Metal5": (67, 0),
     "Metal5.pin": (67, 2),
@@ -84,6 +89,7 @@ class Canvas:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self._layers = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.expected = {"cell": name, "guard_rings": [], "clock_shields": []}
         if pya.Library.library_by_name(LIBRARY) is None:
             raise RuntimeError(f"the kit's {LIBRARY} library is not loaded; set KLAYOUT_PATH")
 
@@ -114,6 +120,21 @@ class Canvas:
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return Placed(self, cell, snap(x), snap(y))
 
+    def expect_guard_ring(self, name: str, kind: str, net: str, around: Box) -> None:
+        """Tells the layout query that a closed ring of taps of this kind, on
+        this net, must surround the box. Cells say so apart from drawing the
+        ring, so that a ring that is lost is still expected."""
+        if kind not in ("p", "n"):
+            raise ValueError(f"a guard ring is of kind p or n, got {kind!r}")
+        self.expected["guard_rings"].append({
+            "name": name, "kind": kind, "net": net,
+            "around": [round(snap(value), 3) for value in (around.left, around.bottom, around.right, around.top)]})
+
+    def expect_clock_shield(self, net: str, layer: str, shield: str) -> None:
+        """Tells the layout query that the clock net on this layer must have
+        shield wires on both sides and a plane below, all on the shield net."""
+        self.expected["clock_shields"].append({"net": net, "layer": layer, "shield": shield})
+
     def remove_layer(self, layer: str) -> None:
         """Clears a layer everywhere, in the top cell and in every placed PCell."""
         index = self._layers[layer]
@@ -126,6 +147,7 @@ class Canvas:
         self.top.flatten(True)
         self.layout.cleanup()
         self.layout.write(path, options)
+        Path(path).with_suffix(".json").write_text(json.dumps(self.expected, indent=2) + "\n")
 
 
 class Placed:

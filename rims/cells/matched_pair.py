@@ -1,0 +1,73 @@
+"""Matched pair: two equal MOS devices with a common source, interdigitated
+about a common centroid, with a dummy finger at each end."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from rims.cell import Cell, Pin
+from rims.params import Mosfet, ParameterError
+from rims.views import spice
+
+
+def _default_device() -> Mosfet:
+    return Mosfet("sg13_lv_nmos", width=4.0, length=2.0, fingers=4)
+
+
+@dataclass(frozen=True)
+class MatchedPairParameters:
+    device: Mosfet = field(default_factory=_default_device)
+
+    def __post_init__(self) -> None:
+        if not isinstance(self.device, Mosfet):
+            raise ParameterError("matched_pair: device must be a Mosfet")
+        if self.device.width < 0.5:
+            raise ParameterError("matched_pair: a finger needs at least 0.5 um of width for its contacts")
+        # fingers come in drain-sharing couples, and each device needs an even number of couples
+        if self.device.fingers % 4:
+            raise ParameterError(f"matched_pair: fingers must be a multiple of 4, got {self.device.fingers}")
+
+    @property
+    def dummy(self) -> Mosfet:
+        return Mosfet(self.device.model, self.device.width, self.device.length, 1)
+
+
+class MatchedPair(Cell):
+    """D1 and G1 belong to the first device, D2 and G2 to the second. The
+    dummies have their gates on B and both diffusions on S."""
+
+    name = "matched_pair"
+    pins = (Pin("D1"), Pin("D2"), Pin("G1", "in"), Pin("G2", "in"), Pin("S"), Pin("B"))
+    Parameters = MatchedPairParameters
+
+    def devices(self) -> list[str]:
+        device, dummy = self.parameters.device, self.parameters.dummy
+        return [
+            spice.mos("M1", "D1", "G1", "S", "B", device),
+            spice.mos("M2", "D2", "G2", "S", "B", device),
+            spice.mos("MD1", "S", "B", "S", "B", dummy),
+            spice.mos("MD2", "S", "B", "S", "B", dummy),
+        ]
+
+    def draw(self, canvas) -> None:
+        from rims.views.centroid import centroid_order
+        from rims.views.drawing import finger_row
+
+        device = self.parameters.device
+        couples = device.fingers // 2
+        order = centroid_order({"1": couples, "2": couples})
+
+        # a couple is two fingers about a shared drain
+        strips, gates = ["S", "S"], ["B"]
+        for side in order:
+            strips += [f"D{side}", "S"]
+            gates += [f"G{side}", f"G{side}"]
+        strips.append("S")
+        gates.append("B")
+
+        row = finger_row(canvas, device.model, device.width, device.length, gates, strips, tie_net="B")
+        for net in ("D1", "D2", "S"):
+            canvas.pin(net, "Metal3", row.bars[f"{net} below"])
+        for net in ("G1", "G2"):
+            canvas.pin(net, "Metal3", row.bars[f"{net} above"])
+        canvas.pin("B", "Metal1", row.tap)

@@ -1,0 +1,453 @@
+"""Tests of the layout query on small layouts drawn here with klayout.db, and on the built guard ring."""
+
+import json
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from rims.checks.layout_query import DRAWN, main
+from rims.views.gds import LAYERS
+
+ROOT = Path(__file__).resolve().parent.parent
+BOX = (0.0, 0.0, 10.0, 10.0)
+
+
+class Drawing:
+    """A flat test layout in micrometres, written with its expectations beside it."""
+
+    def __init__(self, cell="case"):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(cell)
+        self.expected = {"cell": cell, "guard_rings": [], "clock_shields": []}
+
+    def rect(self, layer, left, bottom, right, top):
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(left, bottom, right, top))
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(*LAYERS[f"{layer}.text"])).insert(db.DText(text, db.DTrans(x, y)))
+
+    def write(self, folder, name="case"):
+        gds = folder / f"{name}.gds"
+        self.layout.write(str(gds))
+        gds.with_suffix(".json").write_text(json.dumps(self.expected, indent=2))
+        return gds
+
+
+def sides(inner, width):
+    left, bottom, right, top = inner
+    return [(left - width, bottom - width, right + width, bottom),
+            (left - width, top, right + width, top + width),
+            (left - width, bottom, left, top),
+            (right, bottom, right + width, top)]
+
+
+def tap_ring(drawing, kind, inner=BOX, width=0.6, gap_at=None, well_gap_at=None):
+    """A ring of taps with Metal1 over it and a contact on each side.
+
+    gap_at cuts a 0.5 um gap into the Activ of the right side at that height;
+    well_gap_at cuts one into the n-well there."""
+    for index, (left, bottom, right, top) in enumerate(sides(inner, width)):
+        if index == 3 and gap_at is not None:
+            drawing.rect("Activ", left, bottom, right, gap_at)
+            drawing.rect("Activ", left, gap_at + 0.5, right, top)
+        else:
+            drawing.rect("Activ", left, bottom, right, top)
+        drawing.rect("Metal1", left, bottom, right, top)
+        x, y = (left + right) / 2, (bottom + top) / 2
+        drawing.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    for index, side in enumerate(sides(inner, width + 0.24)):
+        layer = "pSD" if kind == "p" else "NWell"
+        left, bottom, right, top = side
+        if index == 3 and well_gap_at is not None:
+            drawing.rect(layer, left, bottom, right, well_gap_at)
+            drawing.rect(layer, left, well_gap_at + 0.5, right, top)
+        else:
+            drawing.rect(layer, left, bottom, right, top)
+
+
+def ring_case(tmp_path, kind="p", net="VSS", ring_net="VSS", **options):
+    drawing = Drawing()
+    tap_ring(drawing, kind, **options)
+    drawing.label("Metal1", ring_net, 5.0, -0.3)
+    if net != ring_net:
+        drawing.rect("Metal1", 20.0, 0.0, 21.0, 1.0)
+        drawing.label("Metal1", net, 20.5, 0.5)
+    drawing.expected["guard_rings"].append({"name": "test ring", "kind": kind, "net": net, "around": list(BOX)})
+    return drawing.write(tmp_path)
+
+
+def clock_case(tmp_path, left=100.0, right=100.0, plane=100.0, left_gap=0.3, right_gap=0.3, length=100.0,
+               horizontal=False):
+    """A 0.3 um clock wire on Metal3 from 0 to length, with VSS shields of the
+    given lengths at the given gaps, and a VSS plane on Metal2 under it."""
+    drawing = Drawing()
+    width = 0.3
+
+    def rect(layer, across_low, along_low, across_high, along_high):
+        if horizontal:
+            drawing.rect(layer, along_low, across_low, along_high, across_high)
+        else:
+            drawing.rect(layer, across_low, along_low, across_high, along_high)
+
+    def point(across, along):
+        return (along, across) if horizontal else (across, along)
+
+    rect("Metal3", 0.0, 0.0, width, length)
+    drawing.label("Metal3", "CK", *point(width / 2, length / 2))
+    shields = ((-left_gap - width, left), (width + right_gap, right))
+    for low, extent in shields:
+        if extent > 0:
+            rect("Metal3", low, 0.0, low + width, extent)
+            rect("Via2", low + 0.055, 0.2, low + 0.245, 0.39)
+    rect("Metal2", -2.0, 0.0, width + 2.0, plane)
+    drawing.label("Metal2", "VSS", *point(-1.5, 1.0))
+    drawing.expected["clock_shields"].append({"net": "CK", "layer": "Metal3", "shield": "VSS"})
+    return drawing.write(tmp_path)
+
+
+def run(capsys, gds, *options):
+    code = main([str(gds), *options])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def test_layer_numbers_agree_with_the_gds_writer():
+    assert {name: LAYERS[name] for name in DRAWN} == DRAWN
+
+
+# guard rings
+
+def test_closed_p_ring_is_found(tmp_path, capsys):
+    code, out, _ = run(capsys, ring_case(tmp_path))
+    assert code == 0
+    assert out == "guard ring test ring: found\n"
+
+
+def test_p_ring_with_a_gap_is_missing(tmp_path, capsys):
+    code, out, _ = run(capsys, ring_case(tmp_path, gap_at=5.0))
+    assert code == 1
+    assert out == "guard ring test ring: MISSING, no closed ring of p taps surrounds (0, 0, 10, 10) um\n"
+
+
+def test_p_ring_on_the_wrong_net_is_missing(tmp_path, capsys):
+    code, out, _ = run(capsys, ring_case(tmp_path, ring_net="VDD"))
+    assert code == 1
+    assert "MISSING, the closed ring of p taps around (0, 0, 10, 10) um is on VDD, not VSS" in out
+
+
+def test_p_ring_without_contacts_is_on_no_net(tmp_path, capsys):
+    drawing = Drawing()
+    tap_ring(drawing, "p")
+    drawing.top.shapes(drawing.layout.layer(*LAYERS["Cont"])).clear()
+    drawing.label("Metal1", "VSS", 5.0, -0.3)
+    drawing.expected["guard_rings"].append({"name": "bare", "kind": "p", "net": "VSS", "around": list(BOX)})
+    code, out, _ = run(capsys, drawing.write(tmp_path))
+    assert code == 1
+    assert "is on an unlabelled net, not VSS" in out
+
+
+def test_closed_n_ring_is_found(tmp_path, capsys):
+    code, out, _ = run(capsys, ring_case(tmp_path, kind="n", net="VDD", ring_net="VDD"))
+    assert code == 0
+    assert out == "guard ring test ring: found\n"
+
+
+def test_n_ring_with_an_open_well_is_missing(tmp_path, capsys):
+    code, out, _ = run(capsys, ring_case(tmp_path, kind="n", net="VDD", ring_net="VDD", well_gap_at=5.0))
+    assert code == 1
+    assert "MISSING, no n-well ring closes around (0, 0, 10, 10) um" in out
+
+
+def test_n_ring_whose_well_fills_the_box_is_missing(tmp_path, capsys):
+    drawing = Drawing()
+    tap_ring(drawing, "n")
+    drawing.rect("NWell", *BOX)
+    drawing.label("Metal1", "VDD", 5.0, -0.3)
+    drawing.expected["guard_rings"].append({"name": "filled", "kind": "n", "net": "VDD", "around": list(BOX)})
+    code, out, _ = run(capsys, drawing.write(tmp_path))
+    assert code == 1
+    assert "no n-well ring closes around" in out
+
+
+def test_p_ring_is_not_taken_for_an_n_ring(tmp_path, capsys):
+    drawing = Drawing()
+    tap_ring(drawing, "p")
+    drawing.label("Metal1", "VSS", 5.0, -0.3)
+    drawing.expected["guard_rings"].append({"name": "p as n", "kind": "n", "net": "VSS", "around": list(BOX)})
+    code, out, _ = run(capsys, drawing.write(tmp_path))
+    assert code == 1
+    assert "MISSING" in out
+
+
+def test_ring_must_hold_the_whole_box(tmp_path, capsys):
+    drawing = Drawing()
+    tap_ring(drawing, "p")
+    drawing.label("Metal1", "VSS", 5.0, -0.3)
+    around = [0.0, 0.0, 10.005, 10.0]
+    drawing.expected["guard_rings"].append({"name": "wide", "kind": "p", "net": "VSS", "around": around})
+    code, out, _ = run(capsys, drawing.write(tmp_path))
+    assert code == 1
+    assert "no closed ring of p taps surrounds (0, 0, 10.005, 10) um" in out
+
+
+def test_one_missing_ring_of_two_fails(tmp_path, capsys):
+    drawing = Drawing()
+    tap_ring(drawing, "p")
+    drawing.label("Metal1", "VSS", 5.0, -0.3)
+    drawing.expected["guard_rings"] += [
+        {"name": "inner", "kind": "p", "net": "VSS", "around": list(BOX)},
+        {"name": "outer", "kind": "n", "net": "VSS", "around": [-2.0, -2.0, 12.0, 12.0]}]
+    code, out, _ = run(capsys, drawing.write(tmp_path))
+    assert code == 1
+    assert out.splitlines()[0] == "guard ring inner: found"
+    assert out.splitlines()[1].startswith("guard ring outer: MISSING")
+
+
+@pytest.mark.parametrize("inner_net, outer_net", [("VSS", "VDD"), ("VDD", "VSS")])
+def test_either_of_two_nested_rings_may_be_the_one(tmp_path, capsys, inner_net, outer_net):
+    drawing = Drawing()
+    tap_ring(drawing, "p")
+    tap_ring(drawing, "p", inner=(-2.0, -2.0, 12.0, 12.0))
+    drawing.label("Metal1", inner_net, 5.0, -0.3)
+    drawing.label("Metal1", outer_net, 5.0, -2.3)
+    drawing.expected["guard_rings"].append({"name": "nested", "kind": "p", "net": "VSS", "around": list(BOX)})
+    code, out, _ = run(capsys, drawing.write(tmp_path))
+    assert code == 0, out
+    assert out == "guard ring nested: found\n"
+
+
+def test_label_on_a_pin_shape_names_the_net(tmp_path, capsys):
+    drawing = Drawing()
+    tap_ring(drawing, "p")
+    pin = drawing.layout.layer(8, 2)
+    drawing.top.shapes(pin).insert(db.DBox(4.5, -0.6, 5.5, 0.0))
+    drawing.top.shapes(pin).insert(db.DText("VSS", db.DTrans(5.0, -0.3)))
+    drawing.expected["guard_rings"].append({"name": "pinned", "kind": "p", "net": "VSS", "around": list(BOX)})
+    code, out, _ = run(capsys, drawing.write(tmp_path))
+    assert code == 0, out
+
+
+# clock shields
+
+def test_full_shield_is_found(tmp_path, capsys):
+    code, out, _ = run(capsys, clock_case(tmp_path))
+    assert code == 0
+    assert out == "clock shield CK: found\n"
+
+
+def test_shield_of_89_um_along_100_um_prints_89_percent(tmp_path, capsys):
+    code, out, _ = run(capsys, clock_case(tmp_path, left=89.0))
+    assert code == 1
+    assert out == "clock shield CK: MISSING, left side covers 89.0% of 100.0 um within 0.42 um, needs 90%\n"
+
+
+@pytest.mark.parametrize("short", ["left", "right"])
+@pytest.mark.parametrize("length, found", [(89.0, False), (90.0, True), (91.0, True)])
+def test_shield_cover_limit_on_each_side(tmp_path, capsys, short, length, found):
+    code, out, _ = run(capsys, clock_case(tmp_path, **{short: length}))
+    assert code == (0 if found else 1)
+    if not found:
+        other = "right" if short == "left" else "left"
+        assert f"{short} side covers {length:.1f}%" in out
+        assert f"{other} side" not in out
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("gap, found", [(0.42, True), (0.425, False)])
+def test_shield_reach_limit_on_each_side(tmp_path, capsys, side, gap, found):
+    code, out, _ = run(capsys, clock_case(tmp_path, **{f"{side}_gap": gap}))
+    assert code == (0 if found else 1)
+    if not found:
+        assert f"{side} side covers 0.0% of 100.0 um within 0.42 um" in out
+
+
+def test_shield_on_one_side_only_is_missing(tmp_path, capsys):
+    code, out, _ = run(capsys, clock_case(tmp_path, right=0.0))
+    assert code == 1
+    assert "right side covers 0.0%" in out
+
+
+@pytest.mark.parametrize("plane, found", [(89.0, False), (91.0, True)])
+def test_plane_cover_limit(tmp_path, capsys, plane, found):
+    code, out, _ = run(capsys, clock_case(tmp_path, plane=plane))
+    assert code == (0 if found else 1)
+    if not found:
+        assert out == ("clock shield CK: MISSING, the VSS plane on Metal2 covers 89.0% of the clock's 30.0 um2, "
+                       "needs 90%\n")
+
+
+@pytest.mark.parametrize("short", ["left", "right"])
+def test_horizontal_clock_names_lower_and_upper_sides(tmp_path, capsys, short):
+    code, out, _ = run(capsys, clock_case(tmp_path, horizontal=True, **{short: 89.0}))
+    assert code == 1
+    # the across axis becomes y, so the first shield lies below the clock
+    side = "lower" if short == "left" else "upper"
+    assert f"{side} side covers 89.0% of 100.0 um" in out
+
+
+def test_shield_wire_off_the_shield_net_does_not_count(tmp_path, capsys):
+    drawing = Drawing()
+    drawing.rect("Metal3", 0.0, 0.0, 0.3, 100.0)
+    drawing.label("Metal3", "CK", 0.15, 50.0)
+    drawing.rect("Metal3", -0.6, 0.0, -0.3, 100.0)
+    drawing.rect("Metal3", 0.6, 0.0, 0.9, 100.0)
+    drawing.rect("Via2", 0.655, 0.2, 0.845, 0.39)
+    drawing.rect("Metal2", -2.0, 0.0, 2.3, 100.0)
+    drawing.label("Metal2", "VSS", -1.5, 1.0)
+    drawing.expected["clock_shields"].append({"net": "CK", "layer": "Metal3", "shield": "VSS"})
+    code, out, _ = run(capsys, drawing.write(tmp_path))
+    assert code == 1
+    assert "left side covers 0.0%" in out and "right side" not in out
+
+
+def test_clock_without_wire_on_its_layer_is_missing(tmp_path, capsys):
+    drawing = Drawing()
+    drawing.rect("Metal5", 0.0, 0.0, 0.3, 100.0)
+    drawing.label("Metal5", "CK", 0.15, 50.0)
+    drawing.rect("Metal2", -2.0, 0.0, 2.3, 100.0)
+    drawing.label("Metal2", "VSS", -1.5, 1.0)
+    drawing.expected["clock_shields"].append({"net": "CK", "layer": "Metal3", "shield": "VSS"})
+    code, out, _ = run(capsys, drawing.write(tmp_path))
+    assert code == 1
+    assert out == "clock shield CK: MISSING, CK has no wire on Metal3\n"
+
+
+# inputs that can't be judged
+
+def test_missing_gds_fails(tmp_path, capsys):
+    code, _, err = run(capsys, tmp_path / "none.gds")
+    assert code == 2
+    assert "no such layout" in err
+
+
+def test_garbled_gds_fails(tmp_path, capsys):
+    gds = clock_case(tmp_path)
+    gds.write_bytes(random.Random(7).randbytes(4096))
+    code, _, err = run(capsys, gds)
+    assert code == 2
+    assert "not a readable layout" in err
+
+
+@pytest.mark.parametrize("keep", [0.0, 0.5])
+def test_empty_or_cut_short_gds_fails(tmp_path, capsys, keep):
+    gds = clock_case(tmp_path)
+    content = gds.read_bytes()
+    gds.write_bytes(content[:int(len(content) * keep)])
+    code, _, err = run(capsys, gds)
+    assert code == 2
+    assert "not a readable layout" in err
+
+
+def test_missing_json_fails(tmp_path, capsys):
+    gds = clock_case(tmp_path)
+    gds.with_suffix(".json").unlink()
+    code, _, err = run(capsys, gds)
+    assert code == 2
+    assert "no such expectations file" in err
+
+
+def test_garbled_json_fails(tmp_path, capsys):
+    gds = clock_case(tmp_path)
+    json_path = gds.with_suffix(".json")
+    json_path.write_text(json_path.read_text()[:-20])
+    code, _, err = run(capsys, gds)
+    assert code == 2
+    assert "not JSON" in err
+
+
+def test_gds_with_two_top_cells_fails(tmp_path, capsys):
+    drawing = Drawing()
+    tap_ring(drawing, "p")
+    drawing.label("Metal1", "VSS", 5.0, -0.3)
+    drawing.layout.create_cell("stray")
+    drawing.expected["guard_rings"].append({"name": "ring", "kind": "p", "net": "VSS", "around": list(BOX)})
+    code, _, err = run(capsys, drawing.write(tmp_path))
+    assert code == 2
+    assert "has 2 top cells" in err
+
+
+def test_label_off_metal_names_no_net(tmp_path, capsys):
+    drawing = Drawing()
+    tap_ring(drawing, "p")
+    drawing.label("Metal1", "VSS", 30.0, 30.0)
+    drawing.expected["guard_rings"].append({"name": "ring", "kind": "p", "net": "VSS", "around": list(BOX)})
+    code, _, err = run(capsys, drawing.write(tmp_path))
+    assert code == 2
+    assert "no net is labelled VSS" in err
+
+
+def rewrite(gds, change):
+    path = gds.with_suffix(".json")
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["guard_rings"][0].update(kind="q"), "kind is 'q', not p or n"),
+    (lambda data: data["guard_rings"][0].pop("net"), "no 'net'"),
+    (lambda data: data["guard_rings"][0].update(around="0 0 10 10"), "'around' is '0 0 10 10', not a list"),
+    (lambda data: data["guard_rings"][0].update(around=[0, 0, 10]), "not [left, bottom, right, top]"),
+    (lambda data: data["guard_rings"][0].update(around=[10, 0, 0, 10]), "is an empty box"),
+    (lambda data: data["guard_rings"][0].update(net=5), "'net' is 5, not a str"),
+    (lambda data: data["guard_rings"][0].update(extra=1), "unknown keys extra"),
+    (lambda data: data.pop("clock_shields"), "no 'clock_shields'"),
+    (lambda data: data.update(guard_rings={}), "not a list"),
+    (lambda data: data.update(isolated_wells=[]), "unknown keys isolated_wells"),
+    (lambda data: data.update(cell="other"), "is for cell other, but the top cell"),
+    (lambda data: data.update(guard_rings=[]), "nothing to check is no pass"),
+])
+def test_bad_ring_expectations_fail(tmp_path, capsys, change, message):
+    gds = ring_case(tmp_path)
+    rewrite(gds, change)
+    code, _, err = run(capsys, gds)
+    assert code == 2
+    assert message in err
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["clock_shields"][0].update(layer="Metal9"), "layer 'Metal9' is not one of"),
+    (lambda data: data["clock_shields"][0].update(layer="Metal1"), "layer 'Metal1' is not one of"),
+    (lambda data: data["clock_shields"][0].pop("shield"), "no 'shield'"),
+    (lambda data: data["clock_shields"][0].update(shield="GND"), "no net is labelled GND"),
+    (lambda data: data["clock_shields"][0].update(net="CK2"), "no net is labelled CK2"),
+    (lambda data: data.update(clock_shields=[]), "nothing to check is no pass"),
+])
+def test_bad_shield_expectations_fail(tmp_path, capsys, change, message):
+    gds = clock_case(tmp_path)
+    rewrite(gds, change)
+    code, _, err = run(capsys, gds)
+    assert code == 2
+    assert message in err
+
+
+def test_expectations_given_apart_from_the_gds(tmp_path, capsys):
+    gds = ring_case(tmp_path)
+    moved = tmp_path / "elsewhere.json"
+    gds.with_suffix(".json").rename(moved)
+    code, out, _ = run(capsys, gds, "--expect", str(moved))
+    assert code == 0
+
+
+def test_command_line_exit_codes(tmp_path):
+    command = [sys.executable, "-m", "rims.checks.layout_query"]
+    found = subprocess.run([*command, str(ring_case(tmp_path))], cwd=ROOT, capture_output=True, text=True)
+    assert found.returncode == 0, found.stderr
+    missing = subprocess.run([*command, str(tmp_path / "none.gds")], cwd=ROOT, capture_output=True, text=True)
+    assert missing.returncode == 2
+    assert "no such layout" in missing.stderr
+
+
+# the built guard ring
+
+def test_built_guard_ring_has_both_rings(capsys):
+    gds = ROOT / "build" / "gds" / "guard_ring.gds"
+    assert gds.is_file(), f"{gds} is missing; run make first"
+    code, out, err = run(capsys, gds)
+    assert code == 0, out + err
+    assert out == "guard ring p+ ring: found\nguard ring n-well ring: found\n"

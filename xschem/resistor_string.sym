@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=primitive
+format="@name @pinlist @symname"
+template="name=x1"
+generated="by rims from rims/cells/resistor_string.py; do not edit"
+}
+V {}
+S {}
+E {}
+B 4 0 0 120 140 {fill=false}
+L 4 140 20 120 20 {}
+B 5 137.5 17.5 142.5 22.5 {name=TOP dir=inout}
+T {TOP} 116 14 0 1 0.2 0.2 {}
+L 4 140 40 120 40 {}
+B 5 137.5 37.5 142.5 42.5 {name=TAP1 dir=out}
+T {TAP1} 116 34 0 1 0.2 0.2 {}
+L 4 140 60 120 60 {}
+B 5 137.5 57.5 142.5 62.5 {name=TAP2 dir=out}
+T {TAP2} 116 54 0 1 0.2 0.2 {}
+L 4 140 80 120 80 {}
+B 5 137.5 77.5 142.5 82.5 {name=TAP3 dir=out}
+T {TAP3} 116 74 0 1 0.2 0.2 {}
+L 4 140 100 120 100 {}
+B 5 137.5 97.5 142.5 102.5 {name=TAP4 dir=out}
+T {TAP4} 116 94 0 1 0.2 0.2 {}
+L 4 140 120 120 120 {}
+B 5 137.5 117.5 142.5 122.5 {name=VSS dir=inout}
+T {VSS} 116 114 0 1 0.2 0.2 {}
+T {@symname} 60 -20 0 0 0.3 0.3 {hcenter=true}
+T {@name} 60 144 0 0 0.2 0.2 {hcenter=true}

@@ -28,6 +28,10 @@ from the one just built.
 | cts_pmos | sg13_lv_pmos whose n-well two small PMOS devices switch to the higher of A and B | A, B, G, NW |
 | pump_capacitor | four 7.5 pF cap_cmim units in parallel, 30 pF | TOP (TopMetal1), BOT (Metal5) |
 | guard_ring | p+ ring to VSS inside an n-well ring to VDD, around an empty box | VDD, VSS |
+| matched_pair | two equal MOS devices about a common centroid, dummies at both ends | D1, D2, G1, G2, S, B |
+| current_mirror | diode-connected reference and an output of a whole ratio, about a common centroid | IN, OUT, S, B |
+| resistor_string | rppd divider of equal unit segments in a serpentine array, dummies at the row ends, inside a substrate ring | TOP, TAP1 to TAPn, VSS |
+| clock_route | straight clock wire between two VSS shield wires, over a VSS plane on the metal below | CK, VSS |
 
 ## Tools
 
@@ -42,12 +46,14 @@ means that everything that failed is on the open list, signoff/pending.
 
 `.ci/run` installs the Python package and its test tools, checks that the
 tools and the kit are there, and then runs the two commands below, as
-continuous integration does. `make check` runs `make test` and then
-`signoff run signoff/pumped_rail.toml`, and fails when either fails.
+continuous integration does. `make check` runs `make test`, then the
+layout query (`make query`) on every cell that expects guard rings or clock
+shields, then `signoff run signoff/pumped_rail.toml`, and fails when any of
+them fails.
 
 ```
 make            # builds every view of every cell under build/
-make check      # runs the tests and the whole sign-off
+make check      # runs the tests, the layout query and the whole sign-off
 ```
 
 ## Documents
