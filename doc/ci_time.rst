@@ -2,7 +2,8 @@ CI time
 =======
 
 This table gives how long each part of ``.ci/run`` took in one run on a clean
-clone of the commit that made it call ``make check``, on an 8-core machine.
+clone of the commit that added the matched pair, the current mirror, the
+resistor string, the clock route and the layout query, on an 8-core machine.
 The step times come from the lines that ``.ci/run`` prints at its end. Inside
 the check step, the test time is pytest's own and the sign-off times are the
 check lines of ``signoff run``, which count whole seconds. Processor time adds
@@ -16,29 +17,41 @@ core-minutes for the sign-off benches and faults.
      - Wall time
      - Processor time
    * - install (pip, with the tool and kit checks)
-     - 5.4 s
-     - 4.9 s
-   * - build (``make``, four cells, four views each)
-     - 3.9 s
-     - 15.3 s
-   * - check (``make check``, the tests and then the sign-off)
-     - 20.4 s
-     - 65.5 s
-   * - of which tests (70, pytest's time)
-     - 13.1 s
+     - 6.0 s
+     - 5.6 s
+   * - build (``make``, eight cells, four views each)
+     - 4.1 s
+     - 28.6 s
+   * - check (``make check``, the tests, the layout query and the sign-off)
+     - 44.1 s
+     - 144.0 s
+   * - of which tests (255, pytest's time)
+     - 30.9 s
+     -
+   * - of which the layout query on three cells
+     - under 1 s
      -
    * - of which sign-off drc
+     - 7 s
+     -
+   * - of which sign-off spec (off_backflow at three corners, pair_offset and
+       mirror_ratio at 40 samples each)
      - 6 s
      -
-   * - of which sign-off lvs, pex and spec (the off_backflow bench at three corners)
+   * - of which sign-off faults (guard_ring_deleted)
+     - 4 s
+     -
+   * - of which sign-off lvs and pex
      - 1 s each
      -
    * - of which sign-off lock, lef and rebuilt
      - under 1 s
      -
    * - whole run
-     - 30 s
-     - 86 s
+     - 54 s
+     - 178 s
 
-The sign-off has no bench of the block yet, so nearly all of the 80
-core-minute budget is still free.
+The tests take most of the check step. Of their 31 s, tests/test_sizes.py
+builds and checks the other sizes, and tests/test_mismatch.py runs both
+mismatch benches on the schematic. The sign-off has no bench of the block yet,
+so nearly all of the 80 core-minute budget is still free.
