@@ -12,8 +12,8 @@ CELLS := cts_nmos cts_pmos pump_capacitor guard_ring matched_pair current_mirror
 SIZES := $(shell $(PYTHON) -m rims.build sizes)
 SOURCES := $(wildcard rims/*.py rims/*/*.py rims/views/*.tcl)
 
-# cells whose layouts carry guard rings or clock shields, for the layout query
-QUERIED := guard_ring resistor_string clock_route
+# cells whose layouts carry guard rings, clock shields or isolated wells, for the layout query
+QUERIED := cts_nmos guard_ring resistor_string clock_route
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)

@@ -2,10 +2,20 @@ Design review
 =============
 
 This table follows the findings against the pumped rail plan and the test or
-run that covers each. The first ten (DR-1 to DR-10) come from the plan's own
-review. The six cases R2-1 to R2-6 come from a second reading of the plan that
-simulated nothing. We checked each of them with the plan's numbers, and case
-R2-2 also with a short simulation of the built cts_pmos cell.
+run that covers each. It has four sections of findings and a closing note.
+
+Findings of the plan's review holds DR-1 to DR-10, which the plan's review
+found in the first version of the plan. Cases of the second review holds R2-1
+to R2-6, from a second reading of the plan that simulated nothing. We checked
+each of them with the plan's numbers, and case R2-2 also with a short
+simulation of the built cts_pmos cell. The plan has since been changed for all
+six cases, and the rule in each row follows the plan as it now stands.
+
+Findings of the changed plan holds DR-11 to DR-15, which the plan's review
+found in the changed plan and recomputed from the plan's numbers. Isolated
+wells holds P-1, a case in the cells already built that a probe on a copy of
+the project found. The closing note, Limits of the cells built so far, says
+what the built cells and their checks cannot show.
 
 Where the covering bench or test does not exist yet, the row names the one
 that will cover it, and signoff/pending keeps that item open. A rule for a part
@@ -121,13 +131,16 @@ Cases of the second review
        VBUS = 3.0 V that is 25 MHz x 30.9 pF x 0.3 V = 232 uA against the
        200 uA sink, and VBUS settles near 3.08 V (2.88 V at 18 MHz). The
        clocks never stop and later enables are ignored.
-     - The disable path must bring VBUS down to VDD at every corner. Either
-       the sink carries more than the fast-path current at VBUS = VDD
-       (0.93 mA at 25 MHz, H = 1.2 V), or the clock swing drops so that the
-       open-circuit level falls below VBUS. The sequence bench fails unless
-       VBUS reaches VDD and the clocks stop.
+     - Disable first stops the phase generator at the next dead time, with
+       ck1 and ck2 low and ck3 and ck4 high, so the pump delivers no charge
+       while VCLK keeps following (VBUS + VDD) / 4. A stress-safe sink of
+       isolated NMOS devices then draws about 200 uA from VBUS until VBUS
+       reaches VDD, or until a time limit of about 4 us counted by the
+       control logic. It takes 150 pF from 3.0 V to VDD in about 1.4 us.
+       Against the running pump a sink would need more than 0.93 mA.
+       The sequence bench fails unless VBUS reaches VDD and the clocks stop.
      - The sequence bench (pumped_rail:spec:enable) and the control cell
-       (unbuilt:cell:control).
+       (unbuilt:cell:control), neither built yet.
    * - R2-2
      - holds, not built yet
      - In shutdown with VBUS held at 2.3 V, PO has its source on VBUS and
@@ -135,8 +148,8 @@ Cases of the second review
        through the hold stack into VDD. PXO does the same into XOA.
      - While the pump is off, XOA and YOB are held at the higher of VDD and
        VBUS, with the wells and gates of their hold stacks to match. The
-       function bench limits the VBUS input current and the magnitude of the
-       VDD current.
+       function bench limits the VBUS current less the string current (see
+       DR-12) and the magnitude of the VDD current.
      - The project's stretch row off_vbus_backflow simulates the extracted
        cts_pmos as PO in this state. ``signoff sim signoff/pumped_rail.toml
        off_backflow`` gave 6.4 mA at tt, 4.8 mA at slow and 8.7 mA at fast,
@@ -149,10 +162,14 @@ Cases of the second review
        150 pF through the 1 MOhm string decays in 150 us. The VBUS
        precharge stack turns on with its gates near 0 V, and the device at
        VBUS sees up to 2.4 V from gate to source.
-     - On enable, VBUS is first discharged to VDD by the stress-safe sink,
-       and the precharge stack turns on only when VBUS is at or below VDD.
-       The sequence bench adds an enable from 2.4 V.
-     - The sequence bench (pumped_rail:spec:stress, enable).
+     - On enable, if VBUS is above VDD, the disable's sink first brings it
+       down to VDD. Only then does the two-device PMOS stack charge VBUS to
+       VDD for 1 us. Starting the pump from 2.4 V instead is no way out,
+       since the plan's schematic sketch puts 1.45 V to 1.57 V on PO in the
+       first cycles. The sequence bench re-enables with VBUS released from
+       2.4 V.
+     - The sequence bench (pumped_rail:spec:stress, enable) and the control
+       cell (unbuilt:cell:control), neither built yet.
    * - R2-4
      - holds, not built yet
      - A B device leaves shutdown with ID_IN floated down to 0 V. The
@@ -160,12 +177,16 @@ Cases of the second review
        constant of 2 us, so ID_IN reads 0 for about 2 us x ln 2 = 1.4 us.
        The logic sees pump on, precharges VBUS and starts the clocks, and
        ID_OUT reports device A.
-     - After SHDN_N rises, the pump enable is blocked for a fixed time of
-       about 4 us while the pull-up settles. The datasheet states the
-       largest ID_IN capacitance and the ID_OUT valid time, and the function
-       bench runs this sequence.
-     - The function bench (pumped_rail:spec:function_table), the control
-       cell and the datasheet (unbuilt:view:datasheet).
+     - After SHDN_N rises, the control logic blanks the pump enable for a
+       fixed time, and a stronger pull-up during the blank keeps it short,
+       about 1 us. ID_OUT is valid at the end of the blank. The datasheet
+       gives that time and the largest ID_IN capacitance, and the enable
+       row counts from SHDN_N, blank included. The function bench leaves
+       shutdown as a B device with ID_IN at 0 V.
+     - The function bench (pumped_rail:spec:function_table), the sequence
+       bench's settle time (pumped_rail:spec:enable), the control cell
+       (unbuilt:cell:control) and the datasheet (unbuilt:view:datasheet),
+       none built yet.
    * - R2-5
      - holds, not built yet
      - The regulation and stress rows are run without mismatch. A run that
@@ -191,13 +212,127 @@ Cases of the second review
      - The stress command and the sequence bench
        (pumped_rail:spec:stress).
 
+Findings of the changed plan
+----------------------------
+
+The plan was changed for the six cases above, and the plan's review then read
+the changed plan once more for faults at limits, errors and mode changes. Its
+findings concern the new disable and enable sequences, the shutdown current
+and the fast path of the oscillator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - DR-11
+     - high
+     - The VCLK regulator was planned as a PMOS pass device, which only
+       sources current. At disable the clocks stop and the drivers draw
+       nothing, while the sink takes VBUS from 3.0 V to 1.2 V in 1.35 us and
+       the set point falls from 1.08 V to 0.62 V. Taking the 400 pF of VCLK
+       decoupling down by 0.46 V in that time needs 186 pC, about 140 uA,
+       which nothing supplies, so the aux nodes stay high while VBUS falls.
+     - The regulator sinks as well as sources, and VCLK follows a set point
+       falling at about 0.35 V/us.
+     - The fall_mv row of the VCLK regulator's bench, and the stress row of
+       the sequence bench. Neither exists yet
+       (unbuilt:cell:vclk_regulator, pumped_rail:spec:stress).
+   * - DR-12
+     - high
+     - In shutdown the rppd string stays on VBUS for the shutdown detector.
+       With VBUS held at 2.3 V it draws 2.1 uA to 2.3 uA, so a 1 uA limit on
+       the whole VBUS current fails the shutdown row of Table 2.3(b) at every
+       corner.
+     - The row limits the VBUS pin current less the string current, taken as
+       VBUS over the extracted string resistance, to 1 uA, and the magnitude
+       of the VDD current to 1 uA.
+     - The shutdown rows of the function bench, not built yet
+       (pumped_rail:spec:shutdown_current, function_table).
+   * - DR-13
+     - high
+     - While the block regulates at 3.0 V, OFFVBUS_N falls and an outside
+       source holds VBUS at 0.2 V at once. A2 is still near 2.25 V and XOA
+       near 2.6 V, so PO sees about 2.0 V to 2.4 V. A hold at 2.0 V instead
+       keeps the sink on for good, and every later enable is ignored.
+     - An outside hold is allowed only after the disable has finished, about
+       2 us after the pump is selected off, and the datasheet states this
+       as an absolute maximum condition. The sink has a time limit of about
+       4 us, so the sequence always ends.
+     - The datasheet and the sequence bench. Neither exists yet
+       (unbuilt:view:datasheet, pumped_rail:spec:enable), and the time
+       limit belongs to the control cell (unbuilt:cell:control).
+   * - DR-14
+     - high
+     - When VBUS reaches VDD at disable, MA, MB, XA and YB are near 2.2 V and
+       A2 and B2 near 2.25 V. While the pump runs, the gate of the precharge
+       PMOS to MA sits near 1.85 V, and it must reach about 0.6 V to finish,
+       so a logic step on that gate puts 1.6 V from gate to source.
+     - Each precharge gate ramps down from its node's level with a limited
+       current. The node follows the gate as in a source follower, and no
+       precharge device sees more than VDD.
+     - The stress row of the sequence bench over the disable, not built yet
+       (pumped_rail:spec:stress, unbuilt:cell:control).
+   * - DR-15
+     - medium
+     - The regulation run with VREF 8 mV high leaves 56.5 mV of the upper
+       window for the 30 ns loop delay. The pump's zero-load slope reaches
+       that at about 31 MHz, and a fast path biased like the slow one runs
+       near 42 MHz at 125 C, which takes VBUS to 3.14 V.
+     - The fast path stays between 18 MHz and 30 MHz at every corner, with a
+       bias that does not rise with temperature.
+     - The fast_mhz row of the vco bench and vout_max of the regulation
+       bench. Neither exists yet (unbuilt:cell:ring_vco,
+       pumped_rail:spec:regulated_high).
+
+Isolated wells
+--------------
+
+Under Clocks, drivers and layout, the plan has the layout query find each
+isolated well as well as each guard ring and clock shield, because LVS cannot
+see the isolation. A probe on a copy of the project found the case below in
+the built cts_nmos cell. With tests/faults/isolation_deleted.patch applied to
+a copy, signoff's DRC and LVS and tests/test_extracted.py pass, and only the
+layout query reports the well missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P-1
+     - high
+     - A cts_nmos with its isolation box deleted has no nBuLay and no n-well
+       ring, and its NW label is left on a stray piece of Metal1. It still
+       passes DRC, LVS and the extracted-net test of tests/test_extracted.py.
+       Its bulk B stays a net of its own after extraction, because the p-tap
+       now sits in the substrate, and NW has no device in the schematic.
+     - The layout query (``python3 -m rims.checks.layout_query``, run by
+       ``make query``) finds every isolated well that a cell claims. It
+       requires nBuLay under the whole p-well and a closed n-well ring
+       around it, with the ring and the p-well tap on different nets.
+     - The isolated-well cases of tests/test_layout_query.py, and the
+       planted fault tests/faults/isolation_deleted.patch, a fault entry of
+       signoff/pumped_rail.toml that the sign-off's faults check runs.
+
 Limits of the cells built so far
 --------------------------------
 
-The guard_ring cell holds no device, and signoff's LVS refuses a schematic
-without one. Its LVS item stays open with a reason that starts with 'tool:',
-and tests/test_extracted.py stands in: the extracted netlist has VDD and VSS
-as two nets with nothing but wiring capacitance between them.
+The guard_ring and clock_route cells hold no device, and signoff's LVS
+refuses a schematic without one. Their LVS items stay open with reasons that
+start with 'tool:'. tests/test_extracted.py stands in for the guard ring: the
+extracted netlist has VDD and VSS as two nets with nothing but wiring
+capacitance between them. tests/test_clock_route.py stands in for the clock
+route: CK and VSS are two nets, and their coupling lies within a factor of 2
+of a hand estimate.
 
 The isolated well of cts_nmos and the n-well of cts_pmos form junctions that
 Magic does not extract, so their capacitance and leakage are missing from the

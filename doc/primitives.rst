@@ -48,7 +48,8 @@ isolbox n-well ring. A p+ tie along the bottom of the well is the bulk pin B.
 The fingers are wired with sources to a Metal1 bar below the device, gates to a
 contacted poly bar above it and drains on Metal2 to a bar above that. The
 isolbox draws a Recog.diode marker that no schematic device stands for, and we
-remove it.
+remove it. The cell tells the layout query that M1 sits in an isolated well,
+with the p-well tap on B and the ring on NW.
 
 .. list-table::
    :header-rows: 1
@@ -371,11 +372,12 @@ Layout query
 ------------
 
 ``python3 -m rims.checks.layout_query build/gds/NAME.gds`` finds in a built
-layout each guard ring and clock shield that the cell expects, and fails when
-one is missing. A cell states what it expects through ``expect_guard_ring`` and
-``expect_clock_shield`` while it draws, and the GDS writer puts these in
-NAME.json beside the GDS. A cell says so apart from drawing the ring or the
-shield, so that a lost one is still expected. Nets are built by KLayout's
+layout each guard ring, clock shield and isolated well that the cell expects,
+and fails when one is missing. A cell states what it expects through
+``expect_guard_ring``, ``expect_clock_shield`` and ``expect_isolated_well``
+while it draws, and the GDS writer puts these in
+NAME.json beside the GDS. A cell says so apart from drawing the ring, the
+shield or the well, so that a lost one is still expected. Nets are built by KLayout's
 LayoutToNetlist from the taps, contacts, metals and vias of the flattened top
 cell, and are named by the labels on the metal text and pin layers.
 
@@ -394,6 +396,11 @@ cell, and are named by the labels on the metal text and pin layers.
      - on each long side of the clock wire, shield-net metal within twice the
        layer's minimum spacing covers 90% of its length, and shield-net metal on
        the layer below covers 90% of the clock wire's area
+   * - isolated well
+     - every NMOS gate (GatPoly over Activ, outside NWell and pSD) in the
+       device's box lies in the hole of one closed NWell ring, nBuLay covers
+       that whole hole, and the ring's n taps and the p-well's p taps are on
+       the two named nets, which differ
 
 The query prints one line per item and exits 0 only when every item is found.
 It exits 1 when an item is missing. It exits 2 when the layout or the JSON is
@@ -402,9 +409,27 @@ label, and when both lists are empty, since nothing to check is no pass.
 ``make query`` runs it on every cell that expects something, as part of
 ``make check``.
 
-The planted fault tests/faults/guard_ring_deleted.patch leaves the p+ ring out
-of the guard ring. The sign-off's faults check applies it to a copy, rebuilds
-the guard ring and runs the query, which must report the p+ ring missing.
+Two planted faults hold the query to its task. The sign-off's faults check
+applies each patch to a copy, rebuilds the cell and runs the query, which must
+report the item missing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Change
+     - Query reports
+   * - tests/faults/guard_ring_deleted.patch
+     - the guard ring's p+ ring is not drawn
+     - guard ring p+ ring: MISSING
+   * - tests/faults/isolation_deleted.patch
+     - the cts_nmos isolbox is not placed, and the NW pin stays on a stray
+       piece of Metal1
+     - isolated well of M1: MISSING
+
+On a patched copy the second fault passes DRC, LVS and the extracted-net test of
+tests/test_extracted.py, because the bulk B stays a net of its own after
+extraction and NW has no device in the schematic. Only the query sees it.
 
 The query judges the clock's two long sides only. The ends of the wire and any
 jog are not judged, and nothing checks for other metal between a clock and its

@@ -23,7 +23,7 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(cell)
-        self.expected = {"cell": cell, "guard_rings": [], "clock_shields": []}
+        self.expected = {"cell": cell, "guard_rings": [], "clock_shields": [], "isolated_wells": []}
 
     def rect(self, layer, left, bottom, right, top):
         self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(left, bottom, right, top))
@@ -398,7 +398,7 @@ def rewrite(gds, change):
     (lambda data: data["guard_rings"][0].update(extra=1), "unknown keys extra"),
     (lambda data: data.pop("clock_shields"), "no 'clock_shields'"),
     (lambda data: data.update(guard_rings={}), "not a list"),
-    (lambda data: data.update(isolated_wells=[]), "unknown keys isolated_wells"),
+    (lambda data: data.update(bond_pads=[]), "unknown keys bond_pads"),
     (lambda data: data.update(cell="other"), "is for cell other, but the top cell"),
     (lambda data: data.update(guard_rings=[]), "nothing to check is no pass"),
 ])
@@ -443,7 +443,173 @@ def test_command_line_exit_codes(tmp_path):
     assert "no such layout" in missing.stderr
 
 
-# the built guard ring
+# isolated wells
+
+GATE = (2.0, 3.0, 6.0, 5.0)
+
+
+def isolated_case(tmp_path, ring=True, ring_gap=False, buried=(-0.5, -0.5, 10.5, 10.5), tap_net="B",
+                  ring_net="NW", joined=False, expect_net="NW"):
+    """An NMOS gate and its p tap in a p-well (the inner box), a ring of n
+    taps in a 1.2 um n-well ring around it, and nBuLay under both."""
+    drawing = Drawing()
+
+    # device and p-well tap
+    left, bottom, right, top = GATE
+    drawing.rect("Activ", left, bottom, right, top)
+    drawing.rect("GatPoly", 3.5, bottom - 0.2, 4.0, top + 0.2)
+    drawing.rect("Activ", 2.0, 1.0, 6.0, 1.6)
+    drawing.rect("pSD", 1.97, 0.97, 6.03, 1.63)
+    drawing.rect("Cont", 3.92, 1.22, 4.08, 1.38)
+    drawing.rect("Metal1", 2.0, 1.0, 6.0, 1.6)
+    drawing.label("Metal1", tap_net, 4.0, 1.3)
+
+    # n-well ring with its n taps
+    if ring:
+        for index, (side_left, side_bottom, side_right, side_top) in enumerate(sides(BOX, 1.2)):
+            if index == 3 and ring_gap:
+                drawing.rect("NWell", side_left, side_bottom, side_right, 5.0)
+                drawing.rect("NWell", side_left, 5.5, side_right, side_top)
+            else:
+                drawing.rect("NWell", side_left, side_bottom, side_right, side_top)
+        for side_left, side_bottom, side_right, side_top in sides((-0.3, -0.3, 10.3, 10.3), 0.6):
+            drawing.rect("Activ", side_left, side_bottom, side_right, side_top)
+            drawing.rect("Metal1", side_left, side_bottom, side_right, side_top)
+            x, y = (side_left + side_right) / 2, (side_bottom + side_top) / 2
+            drawing.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        drawing.label("Metal1", ring_net, 5.0, -0.6)
+        if joined:
+            drawing.rect("Metal1", 4.0, -0.4, 4.6, 1.2)
+    else:
+        # the pin stays, on a stray piece of metal
+        drawing.rect("Metal1", 4.0, -0.9, 5.0, -0.3)
+        drawing.label("Metal1", ring_net, 4.5, -0.6)
+    if buried:
+        drawing.rect("nBuLay", *buried)
+
+    drawing.expected["isolated_wells"].append({"device": "M1", "around": list(GATE), "tap": "B", "ring": expect_net})
+    return drawing.write(tmp_path)
+
+
+def test_isolated_well_is_found(tmp_path, capsys):
+    code, out, _ = run(capsys, isolated_case(tmp_path))
+    assert code == 0
+    assert out == "isolated well of M1: found\n"
+
+
+def test_buried_layer_just_covering_the_p_well_is_found(tmp_path, capsys):
+    code, out, _ = run(capsys, isolated_case(tmp_path, buried=BOX))
+    assert code == 0, out
+
+
+def test_deleted_isolation_box_is_missing(tmp_path, capsys):
+    code, out, _ = run(capsys, isolated_case(tmp_path, ring=False, buried=None))
+    assert code == 1
+    assert "isolated well of M1: MISSING, no closed n-well ring surrounds the gates in (2, 3, 6, 5) um" in out
+
+
+def test_ring_with_one_gap_is_missing(tmp_path, capsys):
+    code, out, _ = run(capsys, isolated_case(tmp_path, ring_gap=True))
+    assert code == 1
+    assert "no closed n-well ring surrounds the gates" in out
+
+
+@pytest.mark.parametrize("buried", [(0.005, 0.0, 10.0, 10.0), (0.0, 0.0, 9.995, 10.0), (0.0, 0.0, 10.0, 9.995)])
+def test_buried_layer_one_grid_step_short_is_missing(tmp_path, capsys, buried):
+    code, out, _ = run(capsys, isolated_case(tmp_path, buried=buried))
+    assert code == 1
+    assert "MISSING, nBuLay leaves 0.0500 um2 of the p-well uncovered" in out
+
+
+def test_missing_buried_layer_is_missing(tmp_path, capsys):
+    code, out, _ = run(capsys, isolated_case(tmp_path, buried=None))
+    assert code == 1
+    assert "nBuLay leaves 100.0000 um2 of the p-well uncovered" in out
+
+
+def test_ring_joined_to_the_p_well_tap_is_missing(tmp_path, capsys):
+    code, out, _ = run(capsys, isolated_case(tmp_path, joined=True))
+    assert code == 1
+    assert "the n-well ring and the p-well tap are one net" in out
+
+
+def test_ring_on_another_net_is_missing(tmp_path, capsys):
+    gds = isolated_case(tmp_path, ring_net="VDD")
+    # NW must still name some net, or the query refuses the input
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    top.shapes(layout.layer(*LAYERS["Metal1"])).insert(db.DBox(20.0, 0.0, 21.0, 1.0))
+    top.shapes(layout.layer(*LAYERS["Metal1.text"])).insert(db.DText("NW", db.DTrans(20.5, 0.5)))
+    layout.write(str(gds))
+    code, out, _ = run(capsys, gds)
+    assert code == 1
+    assert "the n-well ring is on VDD, not NW" in out
+
+
+def test_no_gate_in_the_box_is_missing(tmp_path, capsys):
+    gds = isolated_case(tmp_path)
+    rewrite(gds, lambda data: data["isolated_wells"][0].update(around=[20.0, 20.0, 21.0, 21.0]))
+    code, out, _ = run(capsys, gds)
+    assert code == 1
+    assert "no NMOS gate lies in (20, 20, 21, 21) um" in out
+
+
+@pytest.mark.parametrize("isolated_first", [True, False])
+def test_the_missing_one_of_two_devices_is_named(tmp_path, capsys, isolated_first):
+    gds = isolated_case(tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    # a second device out in the substrate
+    top.shapes(layout.layer(*LAYERS["Activ"])).insert(db.DBox(20.0, 3.0, 24.0, 5.0))
+    top.shapes(layout.layer(*LAYERS["GatPoly"])).insert(db.DBox(21.5, 2.8, 22.0, 5.2))
+    layout.write(str(gds))
+    second = {"device": "M2", "around": [20.0, 3.0, 24.0, 5.0], "tap": "B", "ring": "NW"}
+    rewrite(gds, lambda data: data["isolated_wells"].insert(1 if isolated_first else 0, second))
+    code, out, _ = run(capsys, gds)
+    assert code == 1
+    assert "isolated well of M1: found" in out
+    assert "isolated well of M2: MISSING, no closed n-well ring surrounds the gates" in out
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["isolated_wells"][0].update(ring="B"), "the p-well tap and the ring are both B"),
+    (lambda data: data["isolated_wells"][0].pop("tap"), "no 'tap'"),
+    (lambda data: data["isolated_wells"][0].update(device=3), "'device' is 3, not a str"),
+    (lambda data: data["isolated_wells"][0].update(around=[6, 3, 2, 5]), "is an empty box"),
+    (lambda data: data.pop("isolated_wells"), "no 'isolated_wells'"),
+])
+def test_bad_well_expectations_fail(tmp_path, capsys, change, message):
+    gds = isolated_case(tmp_path)
+    rewrite(gds, change)
+    code, _, err = run(capsys, gds)
+    assert code == 2
+    assert message in err
+
+
+@pytest.mark.parametrize("content", [None, b"", bytes(random.Random(8).randrange(256) for _ in range(512))])
+def test_missing_or_garbled_layout_of_a_well_fails(tmp_path, capsys, content):
+    gds = isolated_case(tmp_path)
+    if content is None:
+        gds.unlink()
+    else:
+        gds.write_bytes(content)
+    code, _, err = run(capsys, gds)
+    assert code == 2
+    assert err
+
+
+# the built cells
+
+def test_built_cts_nmos_is_isolated(capsys):
+    gds = ROOT / "build" / "gds" / "cts_nmos.gds"
+    assert gds.is_file(), f"{gds} is missing; run make first"
+    code, out, err = run(capsys, gds)
+    assert code == 0, out + err
+    assert out == "isolated well of M1: found\n"
+
+
 
 def test_built_guard_ring_has_both_rings(capsys):
     gds = ROOT / "build" / "gds" / "guard_ring.gds"

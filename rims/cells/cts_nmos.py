@@ -56,6 +56,7 @@ class CtsNmos(Cell):
         tie_metal = max(tie.boxes("Metal1"), key=lambda b: b.width * b.height)
 
         ports = routed_mos(canvas, switch, MARGIN_UM, device_y)
+        canvas.expect_isolated_well("M1", ports.outline, tap="B", ring="NW")
 
         # the isolbox marks a diode that no schematic device stands for
         canvas.remove_layer("Recog.diode")

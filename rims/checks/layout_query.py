@@ -1,5 +1,5 @@
-"""Layout query: finds each guard ring and clock shield that a cell expects in
-its built GDS, and fails when one is missing.
+"""Layout query: finds each guard ring, clock shield and isolated well that a
+cell expects in its built GDS, and fails when one is missing.
 
 The expectations come from the JSON that the GDS writer puts beside NAME.gds.
 Nets are built by KLayout's LayoutToNetlist on the flattened top cell and are
@@ -29,6 +29,7 @@ DRAWN = {
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
+    "nBuLay": (32, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Via4": (66, 0),
@@ -138,8 +139,8 @@ class Layout:
             found += self.l2n.shapes_of_net(net, self.regions[layer], True)
         return found.merged()
 
-    def names_on(self, layer: str, polygon: db.Polygon) -> set[str]:
-        """Labels of the net that a merged polygon of a layer belongs to."""
+    def net_on(self, layer: str, polygon: db.Polygon) -> db.Net:
+        """The net that a merged polygon of a layer belongs to."""
         # The vertices' mean lies inside a convex piece, so it probes the polygon's own net.
         piece = polygon.decompose_trapezoids()[0]
         points = list(piece.each_point())
@@ -148,7 +149,11 @@ class Layout:
         net = self.l2n.probe_net(self.regions[layer], inside)
         if net is None:
             raise RuntimeError(f"no net found at {inside} on {layer}")
-        return self.names[net.cluster_id] or {"an unlabelled net"}
+        return net
+
+    def names_on(self, layer: str, polygon: db.Polygon) -> set[str]:
+        """Labels of the net that a merged polygon of a layer belongs to."""
+        return self.names[self.net_on(layer, polygon).cluster_id] or {"an unlabelled net"}
 
     def to_dbu(self, box: db.DBox) -> db.Box:
         return box.to_itype(self.dbu)
@@ -163,6 +168,20 @@ def _field(entry: dict, key: str, kind: type, where: str):
     if isinstance(value, str) and not value.strip():
         raise QueryError(f"{where}: {key!r} is empty")
     return value
+
+
+def _listed(names: set[str]) -> str:
+    return ", ".join(sorted(names)) or "an unlabelled net"
+
+
+def _box(around: list, where: str) -> db.DBox:
+    if len(around) != 4 or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                   for value in around):
+        raise QueryError(f"{where}: 'around' is {around!r}, not [left, bottom, right, top] in um")
+    left, bottom, right, top = around
+    if not (left < right and bottom < top):
+        raise QueryError(f"{where}: 'around' {around!r} is an empty box")
+    return db.DBox(left, bottom, right, top)
 
 
 def _holes(polygon: db.Polygon) -> list[db.Polygon]:
@@ -192,14 +211,8 @@ class GuardRing:
         kind = _field(entry, "kind", str, where)
         if kind not in ("p", "n"):
             raise QueryError(f"{where}: kind is {kind!r}, not p or n")
-        around = _field(entry, "around", list, where)
-        if len(around) != 4 or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
-                                       for value in around):
-            raise QueryError(f"{where}: 'around' is {around!r}, not [left, bottom, right, top] in um")
-        left, bottom, right, top = around
-        if not (left < right and bottom < top):
-            raise QueryError(f"{where}: 'around' {around!r} is an empty box")
-        return cls(name, kind, _field(entry, "net", str, where), db.DBox(left, bottom, right, top))
+        around = _box(_field(entry, "around", list, where), where)
+        return cls(name, kind, _field(entry, "net", str, where), around)
 
     @property
     def nets(self) -> tuple[str, ...]:
@@ -307,6 +320,81 @@ class ClockShield:
         return Result(self.title, True)
 
 
+@dataclass(frozen=True)
+class IsolatedWell:
+    """Every NMOS gate of the device within the box lies in one p-well that
+    nBuLay covers whole and a closed n-well ring surrounds. The ring's n taps
+    and the p-well's p taps must be on the named nets, and on different ones."""
+
+    key: ClassVar[str] = "isolated_wells"
+
+    device: str
+    around: db.DBox
+    tap: str
+    ring: str
+
+    @classmethod
+    def parse(cls, entry: dict, where: str) -> "IsolatedWell":
+        device = _field(entry, "device", str, where)
+        where = f"{where} ({device})"
+        around = _box(_field(entry, "around", list, where), where)
+        tap, ring = _field(entry, "tap", str, where), _field(entry, "ring", str, where)
+        if tap == ring:
+            raise QueryError(f"{where}: the p-well tap and the ring are both {tap}")
+        return cls(device, around, tap, ring)
+
+    @property
+    def nets(self) -> tuple[str, ...]:
+        return (self.tap, self.ring)
+
+    @property
+    def title(self) -> str:
+        return f"isolated well of {self.device}"
+
+    def judge(self, layout: Layout) -> Result:
+        regions = layout.regions
+        box = db.Region(layout.to_dbu(self.around))
+
+        # gates of the device
+        gates = ((regions["GatPoly"] & regions["Activ"]) - regions["NWell"] - regions["pSD"]).merged()
+        gates = gates.interacting(box)
+        if gates.is_empty():
+            return Result(self.title, False, f"no NMOS gate lies in {_box_text(self.around)}")
+
+        # n-well ring
+        rings = [(polygon, hole) for polygon in regions["NWell"].merged().each() for hole in _holes(polygon)
+                 if (gates - db.Region(hole)).is_empty()]
+        if not rings:
+            return Result(self.title, False, f"no closed n-well ring surrounds the gates in {_box_text(self.around)}")
+        ring, hole = rings[0]
+        well = db.Region(hole)
+
+        # buried layer
+        bare = well - regions["nBuLay"]
+        if not bare.is_empty():
+            return Result(self.title, False, f"nBuLay leaves {bare.area() * layout.dbu ** 2:.4f} um2 of the p-well "
+                                             f"uncovered")
+
+        # ties and their nets
+        ring_taps = list((regions["ntap"] & db.Region(ring)).merged().each())
+        well_taps = list((regions["ptap"] & well).merged().each())
+        if not ring_taps:
+            return Result(self.title, False, "the n-well ring has no n tap")
+        if not well_taps:
+            return Result(self.title, False, "the p-well has no p tap")
+        ring_nets = {layout.net_on("ntap", polygon).cluster_id for polygon in ring_taps}
+        well_nets = {layout.net_on("ptap", polygon).cluster_id for polygon in well_taps}
+        ring_names = set().union(*(layout.names[net] for net in ring_nets))
+        well_names = set().union(*(layout.names[net] for net in well_nets))
+        if ring_nets & well_nets:
+            return Result(self.title, False, "the n-well ring and the p-well tap are one net")
+        if self.ring not in ring_names:
+            return Result(self.title, False, f"the n-well ring is on {_listed(ring_names)}, not {self.ring}")
+        if self.tap not in well_names:
+            return Result(self.title, False, f"the p-well tap is on {_listed(well_names)}, not {self.tap}")
+        return Result(self.title, True)
+
+
 def _covered(edge: db.Edge, shield: db.Region, reach: int) -> int:
     """Length of a clock edge that has shield metal within reach on its outer side.
 
@@ -334,7 +422,7 @@ def _covered(edge: db.Edge, shield: db.Region, reach: int) -> int:
 
 
 # Each kind of expectation is a key of the JSON with a class that reads and judges its entries.
-KINDS = (GuardRing, ClockShield)
+KINDS = (GuardRing, ClockShield, IsolatedWell)
 
 
 def read_expectations(path: Path) -> tuple[str, list]:
@@ -384,7 +472,8 @@ def query(gds: Path, expect: Path) -> list[Result]:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m rims.checks.layout_query",
-                                     description="Find the guard rings and clock shields a cell expects in its GDS.")
+                                     description="Find the guard rings, clock shields and isolated wells a cell "
+                                                 "expects in its GDS.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("--expect", type=Path, help="expectations JSON (default: beside the GDS)")
     arguments = parser.parse_args(argv)

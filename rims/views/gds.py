@@ -89,7 +89,7 @@ class Canvas:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self._layers = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
-        self.expected = {"cell": name, "guard_rings": [], "clock_shields": []}
+        self.expected = {"cell": name, "guard_rings": [], "clock_shields": [], "isolated_wells": []}
         if pya.Library.library_by_name(LIBRARY) is None:
             raise RuntimeError(f"the kit's {LIBRARY} library is not loaded; set KLAYOUT_PATH")
 
@@ -134,6 +134,14 @@ class Canvas:
         """Tells the layout query that the clock net on this layer must have
         shield wires on both sides and a plane below, all on the shield net."""
         self.expected["clock_shields"].append({"net": net, "layer": layer, "shield": shield})
+
+    def expect_isolated_well(self, device: str, around: Box, tap: str, ring: str) -> None:
+        """Tells the layout query that the NMOS gates inside the box sit in a
+        p-well over nBuLay inside a closed n-well ring, with the p-well tap on
+        one net and the ring on another."""
+        self.expected["isolated_wells"].append({
+            "device": device, "tap": tap, "ring": ring,
+            "around": [round(snap(value), 3) for value in (around.left, around.bottom, around.right, around.top)]})
 
     def remove_layer(self, layer: str) -> None:
         """Clears a layer everywhere, in the top cell and in every placed PCell."""

@@ -47,8 +47,8 @@ means that everything that failed is on the open list, signoff/pending.
 `.ci/run` installs the Python package and its test tools, checks that the
 tools and the kit are there, and then runs the two commands below, as
 continuous integration does. `make check` runs `make test`, then the
-layout query (`make query`) on every cell that expects guard rings or clock
-shields, then `signoff run signoff/pumped_rail.toml`, and fails when any of
+layout query (`make query`) on every cell that expects guard rings, clock
+shields or isolated wells, then `signoff run signoff/pumped_rail.toml`, and fails when any of
 them fails.
 
 ```
