@@ -62,22 +62,12 @@ class CurrentMirror(Cell):
         ]
 
     def draw(self, canvas) -> None:
-        from rims.views.centroid import centroid_order
-        from rims.views.drawing import finger_row
+        from rims.views.drawing import centroid_row
 
         p = self.parameters
-        order = centroid_order({"IN": p.reference.fingers // 2, "OUT": p.output.fingers // 2})
-
-        # a couple is two fingers about a shared drain, all gates on IN
-        strips, gates = ["S", "S"], ["B"]
-        for drain in order:
-            strips += [drain, "S"]
-            gates += ["IN", "IN"]
-        strips.append("S")
-        gates.append("B")
-
-        row = finger_row(canvas, p.reference.model, p.reference.width, p.reference.length, gates, strips,
-                         tie_net="B")
+        couples = {"IN": p.reference.fingers // 2, "OUT": p.output.fingers // 2}
+        row = centroid_row(canvas, p.reference, couples, drains={"IN": "IN", "OUT": "OUT"},
+                           gates={"IN": "IN", "OUT": "IN"})
         for net in ("IN", "OUT", "S"):
             canvas.pin(net, "Metal3", row.bars[f"{net} below"])
         canvas.pin("B", "Metal1", row.tap)

@@ -50,22 +50,12 @@ class MatchedPair(Cell):
         ]
 
     def draw(self, canvas) -> None:
-        from rims.views.centroid import centroid_order
-        from rims.views.drawing import finger_row
+        from rims.views.drawing import centroid_row
 
         device = self.parameters.device
         couples = device.fingers // 2
-        order = centroid_order({"1": couples, "2": couples})
-
-        # a couple is two fingers about a shared drain
-        strips, gates = ["S", "S"], ["B"]
-        for side in order:
-            strips += [f"D{side}", "S"]
-            gates += [f"G{side}", f"G{side}"]
-        strips.append("S")
-        gates.append("B")
-
-        row = finger_row(canvas, device.model, device.width, device.length, gates, strips, tie_net="B")
+        row = centroid_row(canvas, device, {"1": couples, "2": couples}, drains={"1": "D1", "2": "D2"},
+                           gates={"1": "G1", "2": "G2"})
         for net in ("D1", "D2", "S"):
             canvas.pin(net, "Metal3", row.bars[f"{net} below"])
         for net in ("G1", "G2"):

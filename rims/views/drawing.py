@@ -9,6 +9,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from rims.params import Mosfet
+from rims.views.centroid import centroid_order
 from rims.views.gds import Box, Canvas
 
 CONTACT = 0.16
@@ -226,3 +227,18 @@ def finger_row(canvas: Canvas, model: str, width: float, length: float, gates: l
     bottom = min(box.bottom for box in bars.values())
     outline = Box(min(link_x - BAR_WIDTH / 2, left - 0.31), bottom, right + 0.31, tap.bbox().top)
     return FingerRow(bars=bars, tap=tap_metal, outline=outline)
+
+
+def centroid_row(canvas: Canvas, device: Mosfet, couples: dict[str, int], drains: dict[str, str],
+                 gates: dict[str, str]) -> FingerRow:
+    """Devices of one size split into couples, two fingers about a shared
+    drain, in a common-centroid row with a source on S between couples. A
+    dummy finger at each end has its gate on B and both diffusions on S."""
+    strips, gate_nets = ["S", "S"], ["B"]
+    for name in centroid_order(couples):
+        strips += [drains[name], "S"]
+        gate_nets += [gates[name], gates[name]]
+    strips.append("S")
+    gate_nets.append("B")
+    return finger_row(canvas, device.model, device.width, device.length, gate_nets, strips, tie_net="B")
+
