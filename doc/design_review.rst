@@ -14,8 +14,10 @@ six cases, and the rule in each row follows the plan as it now stands.
 Findings of the changed plan holds DR-11 to DR-15, which the plan's review
 found in the changed plan and recomputed from the plan's numbers. Isolated
 wells holds P-1, a case in the cells already built that a probe on a copy of
-the project found. The closing note, Limits of the cells built so far, says
-what the built cells and their checks cannot show.
+the project found. Cases of the charge pump holds P-2 to P-6, which the
+open-loop bench showed while the charge pump was built. The closing note,
+Limits of the cells built so far, says what the built cells and their checks
+cannot show.
 
 Where the covering bench or test does not exist yet, the row names the one
 that will cover it, and signoff/pending keeps that item open. A rule for a part
@@ -322,6 +324,70 @@ layout query reports the well missing.
      - The isolated-well cases of tests/test_layout_query.py, and the
        planted fault tests/faults/isolation_deleted.patch, a fault entry of
        signoff/pumped_rail.toml that the sign-off's faults check runs.
+
+Cases of the charge pump
+------------------------
+
+Each case below was seen in a run of the open-loop bench (benches/open_loop.sp
+with its command benches/open_loop.py) on the charge_pump cell while it was
+built, and the fix is in the cells. None of them changes the plan's
+architecture. P-6 departs from the plan's disable sequence and is left to the
+control cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P-2
+     - high
+     - With VDD fed through the bench's 0.5 Ohm and 1 nH and nothing else on
+       it, the edges that the drivers' early stages and the phase generator
+       draw rang VDD from 1.08 V to 1.40 V at tt on the schematic, and a
+       phase generator device saw 1.56 V. The plan budgets decoupling for
+       VCLK only.
+     - The charge pump carries 60 pF of thin-oxide MOS decoupling from VDD
+       to VSS, the cell decoupling. The open-loop bench gives VCLK the
+       plan's 400 pF.
+     - The project row open_loop_stress.
+   * - P-3
+     - high
+     - Single-cut stubs put 80 Ohm to 150 Ohm of wiring between each pump
+       capacitor and its switches, at 9 Ohm a cut. After rc extraction the
+       drop from 0 to 100 uA was 0.202 V at tt against 0.165 V from the
+       stage equation, 18% more, and 30% more at the slow corner.
+     - Wide tracks, collectors over the switches' bars and arrays of cuts on
+       the nets that carry transfer current (doc/charge_pump.rst, Layout).
+     - The project rows sizing_level and sizing_drop.
+   * - P-4
+     - medium
+     - The main node's edge kicks its aux node through the gates of P12, PX
+       and PO. With an aux driver sized for its 0.5 pF alone, the aux plate
+       rose 0.22 V above VCLK and XA reached 2.61 V at tt on the schematic.
+     - The aux driver's last stage is four times that size.
+     - The project row open_loop_stress.
+   * - P-5
+     - medium
+     - In the phase generator, long-channel delay stages driven by fast
+       logic edges kicked their outputs 0.23 V beyond the rails, and their
+       devices saw up to 1.43 V.
+     - An entry inverter before each delay line, a load finger on each long
+       stage and a minimum-length inverter between every long node and a
+       logic gate.
+     - The project row open_loop_stress.
+   * - P-6
+     - medium
+     - The plan's disable stops the phase generator at the next dead time.
+       The built generator stops at once when EN falls, because with CLK
+       stopped no dead time would come, and it cuts the phase in flight
+       short.
+     - None yet. The control cell and the sequence bench must show that a
+       cut transfer stresses no switch.
+     - The reason of unbuilt:cell:control in signoff/pending.
 
 Limits of the cells built so far
 --------------------------------

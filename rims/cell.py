@@ -32,6 +32,21 @@ class Cell:
     def devices(self) -> list[str]:
         raise NotImplementedError
 
+    def include(self, cell: "Cell", name: str, nets: dict[str, str]) -> list[str]:
+        """The devices of another cell as lines of this one. Its pins go on
+        the nets given, and its inner nets and devices are named after the
+        instance, so that the netlist stays flat as the extracted one is."""
+        missing = [pin.name for pin in cell.pins if pin.name not in nets]
+        if missing:
+            raise ValueError(f"{cell.name} as {name}: pins {', '.join(missing)} are not connected")
+        lines = []
+        for line in cell.devices():
+            words = line.split()
+            model = max(index for index, word in enumerate(words) if "=" not in word)
+            renamed = [nets.get(net, f"{name}_{net}") for net in words[1:model]]
+            lines.append(" ".join([f"X{name}_{words[0][1:]}", *renamed, *words[model:]]))
+        return lines
+
     def draw(self, canvas) -> None:
         raise NotImplementedError
 

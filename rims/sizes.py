@@ -7,6 +7,7 @@ tests/test_sizes.py builds them all and runs signoff's DRC and LVS on them.
 from __future__ import annotations
 
 from rims.cells import CELLS
+from rims.cells.clock_driver import ClockDriver, aux_parameters
 from rims.cells.clock_route import ClockRoute, ClockRouteParameters
 from rims.cells.cts_nmos import CtsNmos, CtsNmosParameters
 from rims.cells.cts_pmos import CtsPmos, CtsPmosParameters
@@ -42,6 +43,7 @@ SIZES = {
     "current_mirror_wide": (CurrentMirror, CurrentMirrorParameters(_nmos(10.0, 0.5, 6), ratio=2)),
     "clock_route_metal2": (ClockRoute, ClockRouteParameters(length=37.5, layer="Metal2", clock_width=0.6,
                                                             shield_width=0.2, shield_spacing=0.24)),
+    "clock_driver_aux": (ClockDriver, aux_parameters()),
     "resistor_string_three_taps": (ResistorString, ResistorStringParameters(
         (0.600, 0.350, 0.150), Resistor("rppd", 2.0, 20.0), units=20, rows=2)),
     "resistor_string_eight_taps": (ResistorString, ResistorStringParameters(

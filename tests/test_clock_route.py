@@ -114,7 +114,8 @@ def test_route_has_no_devices_and_two_pins():
 def test_layout_names_its_clock_shield():
     expected = LAYOUT.with_suffix(".json")
     assert expected.is_file(), f"{expected} is missing; run make first"
-    assert json.loads(expected.read_text())["clock_shields"] == [{"net": "CK", "layer": "Metal3", "shield": "VSS"}]
+    assert json.loads(expected.read_text())["clock_shields"] == [
+        {"net": "CK", "layer": "Metal3", "shield": "VSS", "around": [0.0, -0.1, 100.0, 2.38]}]
 
 
 # the extraction check on its own cases

@@ -317,6 +317,81 @@ def test_clock_without_wire_on_its_layer_is_missing(tmp_path, capsys):
     assert out == "clock shield CK: MISSING, CK has no wire on Metal3\n"
 
 
+def fed_route(tmp_path, around=None, shield_cut=False, labels=None):
+    """A shielded vertical route on Metal3 whose clock net goes on into an
+    unshielded 6 um by 10 um output bar beside its foot, as a driver's is.
+    With labels, the clock is named by the expectations file only."""
+    drawing = Drawing()
+    drawing.rect("Metal3", 0.0, -7.0, 1.0, 45.0)
+    drawing.rect("Metal3", -10.0, -7.0, 0.0, -1.0)
+    if labels is None:
+        drawing.label("Metal3", "CK", 0.5, 20.0)
+    else:
+        drawing.expected["labels"] = labels
+    drawing.rect("Metal3", -0.64, 0.0, -0.24, 45.0)
+    drawing.rect("Metal3", 1.24, 0.0, 1.64, 20.0 if shield_cut else 45.0)
+    drawing.rect("Via2", -0.535, 0.2, -0.345, 0.39)
+    drawing.rect("Via2", 1.345, 0.2, 1.535, 0.39)
+    drawing.rect("Metal2", -0.74, 0.0, 1.74, 45.0)
+    drawing.label("Metal2", "VSS", -0.5, 1.0)
+    entry = {"net": "CK", "layer": "Metal3", "shield": "VSS"}
+    if around is not None:
+        entry["around"] = around
+    drawing.expected["clock_shields"].append(entry)
+    return drawing.write(tmp_path)
+
+
+def test_route_judged_inside_its_box_leaves_the_output_bar_out(tmp_path, capsys):
+    code, out, _ = run(capsys, fed_route(tmp_path, around=[-0.74, 0.0, 1.74, 45.0]))
+    assert (code, out) == (0, "clock shield CK: found\n")
+
+
+def test_whole_net_with_its_output_bar_is_short_of_shield(tmp_path, capsys):
+    code, out, _ = run(capsys, fed_route(tmp_path))
+    assert code == 1
+    assert "MISSING" in out
+
+
+def test_cut_shield_inside_the_box_is_missing(tmp_path, capsys):
+    code, out, _ = run(capsys, fed_route(tmp_path, around=[-0.74, 0.0, 1.74, 45.0], shield_cut=True))
+    assert code == 1
+    assert "right side covers 44.4% of 45.0 um" in out
+
+
+def test_label_from_the_expectations_names_a_child_net(tmp_path, capsys):
+    labels = [{"net": "CK", "layer": "Metal3", "at": [0.5, 20.0]}]
+    code, out, _ = run(capsys, fed_route(tmp_path, around=[-0.74, 0.0, 1.74, 45.0], labels=labels))
+    assert (code, out) == (0, "clock shield CK: found\n")
+
+
+def test_label_off_its_metal_names_nothing(tmp_path, capsys):
+    labels = [{"net": "CK", "layer": "Metal3", "at": [5.0, 20.0]}]
+    code, _, err = run(capsys, fed_route(tmp_path, around=[-0.74, 0.0, 1.74, 45.0], labels=labels))
+    assert code == 2
+    assert "no net is labelled CK" in err
+
+
+@pytest.mark.parametrize("label, message", [
+    ({"net": "CK", "layer": "Metal9", "at": [0.5, 20.0]}, "layer 'Metal9' is not one of"),
+    ({"net": "CK", "layer": "Metal3", "at": [0.5]}, "not [x, y] in um"),
+    ({"net": "CK", "layer": "Metal3", "at": [0.5, "20"]}, "not [x, y] in um"),
+    ({"net": "CK", "layer": "Metal3"}, "no 'at'"),
+    ({"net": "", "layer": "Metal3", "at": [0.5, 20.0]}, "'net' is empty"),
+    ({"net": "CK", "layer": "Metal3", "at": [0.5, 20.0], "size": 1}, "unknown keys size"),
+    ("CK", "is not an object"),
+])
+def test_bad_labels_fail(tmp_path, capsys, label, message):
+    code, _, err = run(capsys, fed_route(tmp_path, around=[-0.74, 0.0, 1.74, 45.0], labels=[label]))
+    assert code == 2
+    assert message in err
+
+
+def test_box_without_the_clock_is_missing(tmp_path, capsys):
+    code, out, _ = run(capsys, fed_route(tmp_path, around=[20.0, 0.0, 30.0, 45.0]))
+    assert code == 1
+    assert out == "clock shield CK: MISSING, CK has no wire on Metal3 in (20, 0, 30, 45) um\n"
+
+
 # inputs that can't be judged
 
 def test_missing_gds_fails(tmp_path, capsys):
@@ -417,6 +492,8 @@ def test_bad_ring_expectations_fail(tmp_path, capsys, change, message):
     (lambda data: data["clock_shields"][0].update(shield="GND"), "no net is labelled GND"),
     (lambda data: data["clock_shields"][0].update(net="CK2"), "no net is labelled CK2"),
     (lambda data: data.update(clock_shields=[]), "nothing to check is no pass"),
+    (lambda data: data["clock_shields"][0].update(around=[0, 0, 1]), "not [left, bottom, right, top]"),
+    (lambda data: data["clock_shields"][0].update(around="all"), "'around' is 'all', not a list"),
 ])
 def test_bad_shield_expectations_fail(tmp_path, capsys, change, message):
     gds = clock_case(tmp_path)

@@ -40,7 +40,9 @@ def test_symbol_netlists_in_subcircuit_order(name, tmp_path):
     netlist = tmp_path / "probe.spice"
     assert netlist.is_file(), f"xschem exit {result.returncode}: {result.stdout}{result.stderr}"
 
-    calls = [line.split() for line in netlist.read_text().splitlines() if line.lower().startswith("x1 ")]
+    # xschem continues a long instance line on lines that start with "+"
+    joined = netlist.read_text().replace("\n+", " ")
+    calls = [line.split() for line in joined.splitlines() if line.lower().startswith("x1 ")]
     assert len(calls) == 1
     (circuit,) = parse(CELLS[name]().netlist()).values()
     assert calls[0][1:] == [f"net_{pin}" for pin in circuit.ports] + [name]

@@ -93,7 +93,8 @@ class ClockRoute(Cell):
         from rims.views.gds import Box, snap
 
         p = self.parameters
-        canvas.expect_clock_shield("CK", p.layer, "VSS")
+        canvas.expect_clock_shield("CK", p.layer, "VSS",
+                                   around=Box(0.0, -PLANE_MARGIN_UM, p.length, p.height + PLANE_MARGIN_UM))
 
         # wires on the route layer
         lower = Box(0.0, 0.0, p.length, p.shield_width)

@@ -69,9 +69,10 @@ def _box_text(box: db.DBox) -> str:
 
 
 class Layout:
-    """The flattened top cell, its derived layers and its labelled nets."""
+    """The flattened top cell, its derived layers and its labelled nets.
+    Labels that the expectations file gives are added to the GDS's own."""
 
-    def __init__(self, path: Path):
+    def __init__(self, path: Path, labels: list["Label"] = ()):
         self.layout = db.Layout()
         try:
             self.layout.read(str(path))
@@ -83,6 +84,9 @@ class Layout:
         self.top = tops[0]
         self.top.flatten(True)
         self.dbu = self.layout.dbu
+        for label in labels:
+            layer = self.layout.layer(DRAWN[label.layer][0], LABEL_DATATYPES[0])
+            self.top.shapes(layer).insert(db.DText(label.net, db.DTrans(label.x, label.y)))
 
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
         self.regions = {name: self.l2n.make_layer(self.layout.layer(*number), name)
@@ -257,13 +261,16 @@ class ClockShield:
     The sides are taken across the clock wire's long axis: left and right of
     a vertical wire, lower and upper of a horizontal one. Each edge of the
     clock on a side counts as covered where a shield wire lies within reach
-    of it, and its ends and jogs are not judged."""
+    of it, and its ends and jogs are not judged. With a box, only the clock
+    metal inside it is judged, so that the route of a block is judged apart
+    from the driver's output bar that feeds it."""
 
     key: ClassVar[str] = "clock_shields"
 
     net: str
     layer: str
     shield: str
+    around: db.DBox | None = None
 
     @classmethod
     def parse(cls, entry: dict, where: str) -> "ClockShield":
@@ -272,7 +279,8 @@ class ClockShield:
         layer = _field(entry, "layer", str, where)
         if layer not in METALS[1:]:
             raise QueryError(f"{where}: layer {layer!r} is not one of {', '.join(METALS[1:])}")
-        return cls(net, layer, _field(entry, "shield", str, where))
+        around = _box(_field(entry, "around", list, where), where) if "around" in entry else None
+        return cls(net, layer, _field(entry, "shield", str, where), around)
 
     @property
     def nets(self) -> tuple[str, ...]:
@@ -284,8 +292,11 @@ class ClockShield:
 
     def judge(self, layout: Layout) -> Result:
         clock = layout.net_shapes(self.net, self.layer)
+        if self.around is not None:
+            clock = clock & db.Region(layout.to_dbu(self.around))
         if clock.is_empty():
-            return Result(self.title, False, f"{self.net} has no wire on {self.layer}")
+            where = f" in {_box_text(self.around)}" if self.around is not None else ""
+            return Result(self.title, False, f"{self.net} has no wire on {self.layer}{where}")
         shield = layout.net_shapes(self.shield, self.layer)
         reach = round(SHIELD_REACH * MIN_SPACING_UM[self.layer] / layout.dbu)
 
@@ -425,7 +436,40 @@ def _covered(edge: db.Edge, shield: db.Region, reach: int) -> int:
 KINDS = (GuardRing, ClockShield, IsolatedWell)
 
 
-def read_expectations(path: Path) -> tuple[str, list]:
+@dataclass(frozen=True)
+class Label:
+    """The name of a net at a point of its metal, for a pin of a child cell."""
+
+    net: str
+    layer: str
+    x: float
+    y: float
+
+    @classmethod
+    def parse(cls, entry: object, where: str) -> "Label":
+        if not isinstance(entry, dict):
+            raise QueryError(f"{where} is not an object")
+        extra = sorted(set(entry) - {"net", "layer", "at"})
+        if extra:
+            raise QueryError(f"{where}: unknown keys {', '.join(extra)}")
+        net = _field(entry, "net", str, where)
+        layer = _field(entry, "layer", str, where)
+        if layer not in METALS:
+            raise QueryError(f"{where} ({net}): layer {layer!r} is not one of {', '.join(METALS)}")
+        at = _field(entry, "at", list, where)
+        if len(at) != 2 or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in at):
+            raise QueryError(f"{where} ({net}): 'at' is {at!r}, not [x, y] in um")
+        return cls(net, layer, float(at[0]), float(at[1]))
+
+
+def read_labels(data: dict, path: Path) -> list[Label]:
+    if "labels" not in data:
+        return []
+    entries = _field(data, "labels", list, str(path))
+    return [Label.parse(entry, f"{path}: labels[{index}]") for index, entry in enumerate(entries)]
+
+
+def read_expectations(path: Path) -> tuple[str, list, list[Label]]:
     if not path.is_file():
         raise QueryError(f"{path}: no such expectations file")
     try:
@@ -434,7 +478,7 @@ def read_expectations(path: Path) -> tuple[str, list]:
         raise QueryError(f"{path}: not JSON ({error})") from None
     if not isinstance(data, dict):
         raise QueryError(f"{path}: not a JSON object")
-    known = {"cell", *(kind.key for kind in KINDS)}
+    known = {"cell", "labels", *(kind.key for kind in KINDS)}
     unknown = sorted(set(data) - known)
     if unknown:
         raise QueryError(f"{path}: unknown keys {', '.join(unknown)}")
@@ -454,14 +498,14 @@ def read_expectations(path: Path) -> tuple[str, list]:
     if not items:
         keys = " and ".join(kind.key for kind in KINDS)
         raise QueryError(f"{path}: {keys} are all empty, and nothing to check is no pass")
-    return cell, items
+    return cell, items, read_labels(data, path)
 
 
 def query(gds: Path, expect: Path) -> list[Result]:
     if not gds.is_file():
         raise QueryError(f"{gds}: no such layout")
-    cell, items = read_expectations(expect)
-    layout = Layout(gds)
+    cell, items, labels = read_expectations(expect)
+    layout = Layout(gds, labels)
     if layout.cell != cell:
         raise QueryError(f"{expect} is for cell {cell}, but the top cell of {gds} is {layout.cell}")
     unlabelled = sorted({net for item in items for net in item.nets if not layout.labelled(net)})

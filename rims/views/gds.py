@@ -83,15 +83,42 @@ def snap(value: float) -> float:
 
 
 class Canvas:
-    def __init__(self, name: str):
-        self.layout = pya.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
+    """A cell being drawn. A canvas made by instance() draws a child cell of
+    its parent's layout. Only the top cell's pins are labelled in the GDS:
+    Magic attaches a plain text label to whatever layer lies lowest under
+    it, which can be a well or a tap of another net, so the child's pins go
+    into the expectations file as labels of the top cell's nets instead,
+    for the layout query."""
+
+    def __init__(self, name: str, parent: "Canvas | None" = None, nets: dict[str, str] | None = None,
+                 prefix: str = ""):
+        self.parent, self.prefix = parent, prefix
+        self.nets = nets or {}
+        if parent is None:
+            self.layout = pya.Layout()
+            self.layout.technology_name = "sg13g2"
+            self.layout.dbu = 0.001
+            self.top = self.layout.create_cell(name)
+        else:
+            self.layout = parent.layout
+            self.top = self.layout.create_cell(self.layout.unique_cell_name(name))
         self._layers = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
         self.expected = {"cell": name, "guard_rings": [], "clock_shields": [], "isolated_wells": []}
+        self.pins: dict[str, list[tuple[str, Box]]] = {}
+        self.labels: list[dict] = []
+        self.children: list[tuple[str, dict[str, str], Instance]] = []
         if pya.Library.library_by_name(LIBRARY) is None:
             raise RuntimeError(f"the kit's {LIBRARY} library is not loaded; set KLAYOUT_PATH")
+
+    def net(self, name: str) -> str:
+        """A net of this canvas by its name in the top cell: a pin by the
+        net it is connected to, an inner net after the instance's name, as
+        Cell.include() names it in the netlist."""
+        if name in self.nets:
+            return self.nets[name]
+        if self.parent is None:
+            return name
+        return self.parent.net(f"{self.prefix}{name}")
 
     def _dbox(self, box: Box) -> pya.DBox:
         return pya.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
@@ -101,13 +128,36 @@ class Canvas:
         return box
 
     def pin(self, net: str, layer: str, box: Box) -> Box:
-        """Draws a port: metal, its pin shape and a label at its centre."""
+        """Draws a port: metal, its pin shape and a label at its centre. In
+        a child cell the pin is metal, and its label goes to the layout
+        query only."""
         self.rect(layer, box)
-        self.rect(f"{layer}.pin", box)
+        self.pins.setdefault(net, []).append((layer, box))
         x, y = box.centre
-        text = pya.DText(net, pya.DTrans(snap(x), snap(y)))
-        self.top.shapes(self._layers[f"{layer}.text"]).insert(text)
+        if self.parent is None:
+            self.rect(f"{layer}.pin", box)
+            text = pya.DText(net, pya.DTrans(snap(x), snap(y)))
+            self.top.shapes(self._layers[f"{layer}.text"]).insert(text)
+        else:
+            self.labels.append({"net": self.net(net), "layer": layer, "at": [round(snap(x), 3), round(snap(y), 3)]})
         return box
+
+    def instance(self, cell, name: str, x: float, y: float, nets: dict[str, str], rotation: int = 0,
+                 mirror: bool = False) -> "Instance":
+        """Draws a cell as a child and places it, rotated by a multiple of
+        90 degrees and mirrored about the x axis first if asked. nets maps
+        each of the child's pins to a net of this canvas."""
+        missing = [pin.name for pin in cell.pins if pin.name not in nets]
+        if missing:
+            raise ValueError(f"{cell.name}: pins {', '.join(missing)} are not connected")
+        names = {pin: self.net(net) for pin, net in nets.items()}
+        child = Canvas(cell.name, parent=self, nets=names, prefix=f"{name}_")
+        cell.draw(child)
+        trans = pya.DCplxTrans(1.0, rotation, mirror, snap(x), snap(y))
+        placed = Instance(child, trans, self.top.insert(pya.DCellInstArray(child.top.cell_index(), trans)))
+
+        self.children.append((name, names, placed))
+        return placed
 
     def place(self, pcell: str, x: float, y: float, **parameters: object) -> "Placed":
         """Places a kit PCell with its origin at (x, y)."""
@@ -130,10 +180,14 @@ class Canvas:
             "name": name, "kind": kind, "net": net,
             "around": [round(snap(value), 3) for value in (around.left, around.bottom, around.right, around.top)]})
 
-    def expect_clock_shield(self, net: str, layer: str, shield: str) -> None:
+    def expect_clock_shield(self, net: str, layer: str, shield: str, around: Box | None = None) -> None:
         """Tells the layout query that the clock net on this layer must have
-        shield wires on both sides and a plane below, all on the shield net."""
-        self.expected["clock_shields"].append({"net": net, "layer": layer, "shield": shield})
+        shield wires on both sides and a plane below, all on the shield net,
+        inside the box if one is given."""
+        entry = {"net": net, "layer": layer, "shield": shield}
+        if around is not None:
+            entry["around"] = [round(snap(value), 3) for value in (around.left, around.bottom, around.right, around.top)]
+        self.expected["clock_shields"].append(entry)
 
     def expect_isolated_well(self, device: str, around: Box, tap: str, ring: str) -> None:
         """Tells the layout query that the NMOS gates inside the box sit in a
@@ -142,6 +196,35 @@ class Canvas:
         self.expected["isolated_wells"].append({
             "device": device, "tap": tap, "ring": ring,
             "around": [round(snap(value), 3) for value in (around.left, around.bottom, around.right, around.top)]})
+
+    def everything_expected(self) -> dict:
+        """This cell's expectations and its children's, in this cell's
+        coordinates and with the top cell's net names."""
+        net = self.net
+        found = {
+            "cell": self.expected["cell"],
+            "guard_rings": [dict(entry, net=net(entry["net"])) for entry in self.expected["guard_rings"]],
+            "clock_shields": [dict(entry, net=net(entry["net"]), shield=net(entry["shield"]))
+                              for entry in self.expected["clock_shields"]],
+            "isolated_wells": [dict(entry, tap=net(entry["tap"]), ring=net(entry["ring"]))
+                               for entry in self.expected["isolated_wells"]],
+            "labels": list(self.labels),
+        }
+        for name, _, placed in self.children:
+            inner = placed.child.everything_expected()
+            for entry in inner["clock_shields"]:
+                moved = dict(entry, around=placed.around(entry["around"])) if "around" in entry else entry
+                found["clock_shields"].append(moved)
+            for entry in inner["guard_rings"]:
+                found["guard_rings"].append(dict(entry, name=f"{name}.{entry['name']}",
+                                                 around=placed.around(entry["around"])))
+            for entry in inner["isolated_wells"]:
+                found["isolated_wells"].append(dict(entry, device=f"{name}.{entry['device']}",
+                                                    around=placed.around(entry["around"])))
+            for entry in inner["labels"]:
+                moved = placed.trans * pya.DPoint(*entry["at"])
+                found["labels"].append(dict(entry, at=[round(snap(moved.x), 3), round(snap(moved.y), 3)]))
+        return found
 
     def remove_layer(self, layer: str) -> None:
         """Clears a layer everywhere, in the top cell and in every placed PCell."""
@@ -154,8 +237,57 @@ class Canvas:
         options.write_context_info = False
         self.top.flatten(True)
         self.layout.cleanup()
+
+        # The kit's PCells write their own texts ("well", "sub!") on the
+        # drawing layers. Magic reads some of them as net names, and in a
+        # block a well's text can land on another net, so only the pins'
+        # labels are kept.
+        kept = {self._layers[name] for name in LAYERS if name.endswith(".text")}
+        for index in self.layout.layer_indexes():
+            if index in kept:
+                continue
+            texts = [shape for shape in self.top.shapes(index).each() if shape.is_text()]
+            for shape in texts:
+                self.top.shapes(index).erase(shape)
         self.layout.write(path, options)
-        Path(path).with_suffix(".json").write_text(json.dumps(self.expected, indent=2) + "\n")
+        expected = self.everything_expected()
+        Path(path).with_suffix(".json").write_text(json.dumps(expected, indent=2) + "\n")
+
+
+class Instance:
+    """A placed child cell, with its pins in the parent's coordinates."""
+
+    def __init__(self, child: Canvas, trans: "pya.DCplxTrans", placed: "pya.Instance"):
+        self.child, self.trans, self.placed = child, trans, placed
+
+    def move_to(self, left: float, bottom: float) -> None:
+        """Moves the instance so that its outline's lower left corner lands on (left, bottom)."""
+        box = self.bbox()
+        shift = pya.DCplxTrans(1.0, 0, False, snap(left - box.left), snap(bottom - box.bottom))
+        self.trans = shift * self.trans
+        self.placed.dcplx_trans = self.trans
+
+    def _box(self, box: Box) -> Box:
+        moved = pya.DBox(box.left, box.bottom, box.right, box.top).transformed(self.trans)
+        return Box(moved.left, moved.bottom, moved.right, moved.top)
+
+    def pin(self, name: str, layer: str | None = None) -> Box:
+        """The largest shape of a pin, on a layer if one is given."""
+        shapes = [box for found, box in self.child.pins.get(name, []) if layer is None or found == layer]
+        if not shapes:
+            raise KeyError(f"{self.child.top.name} has no pin {name}" + (f" on {layer}" if layer else ""))
+        return self._box(max(shapes, key=lambda box: box.width * box.height))
+
+    def layer_of(self, name: str) -> str:
+        return max(self.child.pins[name], key=lambda item: item[1].width * item[1].height)[0]
+
+    def around(self, values: list[float]) -> list[float]:
+        box = self._box(Box(*values))
+        return [round(snap(value), 3) for value in (box.left, box.bottom, box.right, box.top)]
+
+    def bbox(self) -> Box:
+        box = self.child.top.dbbox().transformed(self.trans)
+        return Box(box.left, box.bottom, box.right, box.top)
 
 
 class Placed:

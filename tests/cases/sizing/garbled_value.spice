@@ -1,0 +1,8 @@
+* charge_pump with a parasitic capacitor whose value is no number
+.subckt charge_pump VDD VSS VBUS
+X0 A1 ck1 cap_cmim l=70.71u w=70.71u
+X1 A2 ck2 cap_cmim l=70.71u w=70.71u
+X2 B1 ck2 cap_cmim l=70.71u w=70.71u
+X3 B2 ck1 cap_cmim l=70.71u w=70.71u
+Cw0 A1 VSS four
+.ends charge_pump

@@ -32,6 +32,11 @@ from the one just built.
 | current_mirror | diode-connected reference and an output of a whole ratio, about a common centroid | IN, OUT, S, B |
 | resistor_string | rppd divider of equal unit segments in a serpentine array, dummies at the row ends, inside a substrate ring | TOP, TAP1 to TAPn, VSS |
 | clock_route | straight clock wire between two VSS shield wires, over a VSS plane on the metal below | CK, VSS |
+| clock_driver | tapered inverter chain whose last stage runs from VCLK | IN, OUT, VDD, VCLK, VSS |
+| decoupling | thin-oxide NMOS capacitors from VDD to VSS, 60 pF | VDD, VSS |
+| phase_generator | non-overlapping phases CK1 and CK2, aux phases CK3 and CK4 nested in them, stopped by EN | VDD, VSS, CLK, EN, C1 to C4, ENB |
+| pump_branch | one branch of charge pump (II): switches, precharge, pump and aux capacitors, drivers | see doc/charge_pump.rst |
+| charge_pump | two branches, the phase generator and VDD decoupling | VDD, VSS, VCLK, CLK, EN, VBUS |
 
 ## Tools
 
@@ -61,5 +66,6 @@ make check      # runs the tests, the layout query and the whole sign-off
 | Document | Contents |
 |---|---|
 | doc/primitives.rst | the primitive cells, their pins, parameters and drawing |
+| doc/charge_pump.rst | the charge pump, its clocks and drivers, and its open-loop figures |
 | doc/design_review.rst | findings against the plan and the test or run that covers each |
 | doc/ci_time.rst | how long each part of continuous integration takes |
