@@ -194,3 +194,237 @@ route. Branch B sits above branch A, and a spine of Metal3 wires on the right
 joins their pins, the phase generator and the decoupling. The layout query
 finds, in the built GDS, the isolated well of every NMOS switch (eight), the
 four shielded clock routes and the substrate ring of every driver.
+
+Open-loop figures
+-----------------
+
+The open_loop bench (benches/open_loop.sp, run by benches/open_loop.py) holds
+the pump off for 100 ns, starts VBUS at 3.5 V with 100 pF on it, clocks it at
+20 MHz with VCLK on VDD, and reads VBUS unloaded from 0.8 us to 1.0 us and at
+100 uA from 1.8 us to 2.0 us. Its command scans every MOS device of the
+extracted pump for its largest |Vgs|, |Vgd| and |Vds| in both windows
+(rims/checks/stress.py), and evaluates the thesis's stage equation (section
+3.1, no diode drop, two stages, half the load per branch) with the C and Cpar
+that it reads from the same extracted netlist (rims/checks/sizing.py). The
+figures below come from the sign-off run of commit 0722d23, on the netlist
+with wiring resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - vout, unloaded (V)
+     - at least 3.2
+     - 3.560
+     - 3.558
+     - 3.569
+   * - vout_100u (V)
+     - at least 3.2
+     - 3.401
+     - 3.400
+     - 3.387
+   * - largest terminal voltage (V)
+     - at most 1.32
+     - 1.289
+     - 1.278
+     - 1.305
+   * - stage equation against the level (%)
+     - within 15
+     - 0.64
+     - 0.77
+     - 0.34
+   * - stage equation against the drop (%)
+     - within 15
+     - 3.28
+     - -4.96
+     - 0.50
+   * - dead time P2, P4 at the plates (ns)
+     - at least 1
+     - 3.32, 3.44
+     - 4.34, 4.50
+     - 2.62, 2.71
+   * - least aux window margin at the plates (ns)
+     - at least 1
+     - 3.16
+     - 4.51
+     - 2.37
+
+The largest terminal voltage is that of NC in branch B, from GP to Y, at tt
+and slow, and of PRX in branch B, from YB to VDD, at fast. The pump's nodes
+swing the full 1.165 V in this bench, since VCLK is on VDD, so this is the
+hardest steady state for stress. In regulation the swing is (VBUS + VDD) / 4,
+1.05 V at 3.0 V. The start-up from the precharge, where the stress is well
+above the limit with VCLK on VDD, lies before the first window and is not
+judged here. It is the sequence bench's, with VCLK following VBUS.
+
+The stage equation is checked in the other direction by tests/test_sizing.py,
+which holds the tt figures above in tests/cases/sizing/open_loop_tt.txt and
+shows that the comparison fails when the script's C is doubled or its load is
+halved. The extracted mean C is 30.09 pF at tt, 33.10 pF at slow and 27.08 pF
+at fast, and the extracted Cpar is 0.21 pF. MOS junction and gate capacitance
+is not in the extracted netlist, and the equation leaves it out.
+
+Node levels
+-----------
+
+Each node's level in the middle of each of the four phases of one period
+from 0.9 us, unloaded, at tt, in the same run. P1 is the high time of CK2, P3
+that of CK1, and P2 and P4 the dead times. The plan's low and high levels,
+with V = 1.165 V, are VDD = 1.2 V, VDD + V = 2.37 V and VDD + 2V = 3.53 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Plan, low and high (V)
+     - P1 (V)
+     - P2 (V)
+     - P3 (V)
+     - P4 (V)
+   * - A1
+     - 1.20, 2.37
+     - 1.200
+     - 1.195
+     - 2.380
+     - 1.191
+   * - MA
+     - 2.37, 2.37
+     - 2.356
+     - 2.335
+     - 2.379
+     - 2.336
+   * - A2
+     - 2.37, 3.53
+     - 3.562
+     - 2.374
+     - 2.379
+     - 2.378
+   * - XA
+     - 1.20, 2.37
+     - 2.356
+     - 2.336
+     - 1.396
+     - 2.337
+   * - XOA
+     - 2.37, 3.53
+     - 2.613
+     - 3.562
+     - 3.563
+     - 3.563
+   * - B1
+     - 1.20, 2.37
+     - 2.379
+     - 1.189
+     - 1.199
+     - 1.194
+   * - MB
+     - 2.37, 2.37
+     - 2.378
+     - 2.335
+     - 2.356
+     - 2.336
+   * - B2
+     - 2.37, 3.53
+     - 2.378
+     - 2.378
+     - 3.563
+     - 2.375
+   * - YB
+     - 1.20, 2.37
+     - 1.399
+     - 2.336
+     - 2.356
+     - 2.336
+   * - YOB
+     - 2.37, 3.53
+     - 3.562
+     - 3.562
+     - 2.617
+     - 3.563
+
+XA and YB fall to about 1.40 V rather than to VDD, and XOA and YOB to about
+2.61 V rather than VDD + V, because the switches' gates and wells add about
+0.1 pF to each 0.5 pF aux node and the aux step is that much smaller. The
+PMOS switches then have about 0.2 V less gate drive than V, which the switch
+bench below does not apply (see Open points).
+
+Switches
+--------
+
+The switch bench (benches/cts.sp) biases the extracted cts_nmos and cts_pmos
+as N1, P12, N12 and PO in regulation at VBUS = 3.0 V, where V = 1.05 V gives
+the least gate drive. It prints each on-resistance times C + Cpar = 30.9 pF,
+which must be at most a fifth of the transfer window (15 ns at 18 MHz to
+20 MHz, so 3 ns), and each off leakage at 1.2 V, which must be at most 500 nA,
+1% of the 50 uA that a branch carries. Figures from the same sign-off run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - R (C + Cpar), tt / slow / fast (ns)
+     - Leakage, tt / slow / fast (nA)
+   * - N1
+     - 1.15 / 1.48 / 1.02
+     - 0.90 / 6.8 / 0.19
+   * - P12
+     - 1.87 / 2.38 / 1.39
+     - 1.49 / 16.8 / 0.50
+   * - N12
+     - 1.15 / 1.48 / 1.02
+     - 0.90 / 6.8 / 0.19
+   * - PO
+     - 1.82 / 2.32 / 1.35
+     - 1.49 / 16.8 / 0.50
+
+tests/test_cts_bench.py compares one on-resistance at tt with a square-law
+estimate from the kit's process targets.
+
+Phase generator
+---------------
+
+The phase_timing bench runs the extracted phase generator alone with 30 fF on
+each output. In the same sign-off run its least dead time is 3.27 ns at tt,
+4.30 ns at slow and 2.58 ns at fast, and its least window margin 3.24 ns,
+4.55 ns and 2.45 ns, the same at 20 MHz and 30 MHz. Every first pulse after
+EN rises is a full one.
+
+Planted faults
+--------------
+
+Two patches, applied to a copy by the sign-off's faults check, must make the
+open-loop bench miss unloaded_vout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+   * - branch B given branch A's clock order
+     - tests/faults/branch_clock_order.patch
+   * - PO's gate on the first stage's aux node X in place of XO
+     - tests/faults/cts_gate_wrong_phase.patch
+
+Open points
+-----------
+
+The charge pump takes 0.227 mm2, against the plan's 0.25 mm2 for the whole
+block, so the block's area row will not be met without a denser floor plan,
+for example devices under the pump capacitors. The precharge gate GP is pulled
+down through a long-channel device, but the ramp of DR-14 and the stress of a
+disable are not simulated here. At the slow corner and 30 MHz the aux windows
+are only about 3 ns long. The off-state hold of XOA and YOB at the higher of
+VDD and VBUS is drawn but not simulated, and the stretch row
+off_vbus_backflow still measures the bare cts_pmos with XOA at VDD.
+
+The switch bench drives the PMOS gates with the full V, while the aux nodes
+swing about 18% less. It therefore reads the PMOS switches' resistance low. A
+square-law estimate from the slow corner's figure, with a threshold near
+0.42 V, puts P12 near 3.3 ns in regulation, above the 3 ns target. The
+open-loop drop at the slow corner is still within 5% of the stage equation,
+but the bench should take its gate drive from the aux levels once the
+regulator sets V.

@@ -6,8 +6,8 @@ charge-transfer switches, the pump capacitor, the guard ring, the shielded
 clock route, the matched pair, the current mirror and the resistor string.
 Each is a class in ``rims/cells/`` with a frozen parameter dataclass, and each
 writes a SPICE subcircuit, a GDS, a LEF abstract and an xschem symbol. The
-default sizes of the switches and the capacitor are placeholders until the
-pump's open-loop bench sets them. The defaults of the pair and the mirror are
+default sizes of the switches and the capacitor are those of the charge pump,
+and the switch bench holds them to the pump's target (doc/charge_pump.rst). The defaults of the pair and the mirror are
 sized for the mismatch limits below.
 
 Device parameters

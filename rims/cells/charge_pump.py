@@ -149,7 +149,7 @@ def _tap(canvas, shape, column, reach, from_right: bool = False) -> None:
     """A Metal4 wire from a pin's shape to its spine column, with cuts down
     to the column. A Metal3 pin is lifted to Metal4 where it starts."""
     from rims.views.gds import Box
-    from rims.views.routing import via_stack
+    from rims.views.routing import cut_array, via_stack
 
     x, width = column
     y0, y1 = shape.bottom, shape.top
@@ -163,11 +163,6 @@ def _tap(canvas, shape, column, reach, from_right: bool = False) -> None:
         canvas.rect("Metal4", Box(x - width / 2, y - height / 2, start + 0.25, y + height / 2))
     else:
         canvas.rect("Metal4", Box(shape.left, y - height / 2, x + width / 2, y + height / 2))
-    cuts_x = max(1, int((width - 0.3) // 0.5) + 1)
-    cuts_y = max(1, int((height - 0.3) // 0.5) + 1)
-    for column_index in range(cuts_x):
-        for row in range(cuts_y):
-            cx = x - (cuts_x - 1) * 0.25 + column_index * 0.5
-            cy = y - (cuts_y - 1) * 0.25 + row * 0.5
-            canvas.rect("Via3", Box(cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095))
+    cut_array(canvas, "Metal3", Box(x - width / 2 + 0.05, y - height / 2 + 0.045, x + width / 2 - 0.05,
+                                    y + height / 2 - 0.045))
     reach.extend([y - height / 2, y + height / 2])

@@ -240,7 +240,7 @@ def draw_branch(branch: PumpBranch, canvas) -> None:
     pin ends at the branch's right edge, which faces the other branch."""
     from rims.cells.clock_route import ClockRoute, ClockRouteParameters
     from rims.views.gds import Box
-    from rims.views.routing import STUB_UM, via_stack, wire
+    from rims.views.routing import STUB_UM, cut_array, via_stack, wire
 
     placed, channels = switch_row(branch, canvas, 0.0, 0.0)
     row_top = max(instance.bbox().top for instance in placed.values())
@@ -308,15 +308,15 @@ def draw_branch(branch: PumpBranch, canvas) -> None:
     for name in drivers:
         driver = parts[name]
         band = driver.pin("VSS")
-        _via_array(canvas, "Metal3", "Metal4", Box(band.left, vss.bottom, band.right, min(vss.top, band.top)))
+        cut_array(canvas, "Metal3", Box(band.left, vss.bottom, band.right, min(vss.top, band.top)).grown(-0.1))
         band = driver.pin("VCLK")
-        _via_array(canvas, "Metal3", "Metal4", band.grown(-0.3))
+        cut_array(canvas, "Metal3", band.grown(-0.4))
         canvas.rect("Metal4", Box(band.left + 0.3, band.bottom + 0.3, band.right - 0.3, vclk.top))
         band = driver.pin("VDD")
         pad = Box(band.left + 0.5, band.bottom + 0.5, min(band.right, band.left + 3.0), band.top - 0.5)
-        _via_array(canvas, "Metal3", "Metal4", pad)
+        cut_array(canvas, "Metal3", pad.grown(-0.1))
         canvas.rect("Metal4", pad.grown(0.1))
-        _via_array(canvas, "Metal4", "Metal5", pad)
+        cut_array(canvas, "Metal4", pad.grown(-0.1))
         canvas.rect("Metal5", Box(pad.left - 0.1, pad.bottom - 0.1, pad.right + 0.1, vdd.top))
 
     # clock inputs: down the left side of each driver to a lane under the row,
@@ -384,19 +384,3 @@ def draw_branch(branch: PumpBranch, canvas) -> None:
         canvas.pin(net, "Metal4", Box(track.right - PIN_UM, track.bottom, track.right, track.top))
     canvas.pin("VCLK", "Metal4", Box(right - PIN_UM, vclk.bottom, right, vclk.top))
     canvas.pin("VSS", "Metal4", Box(right - PIN_UM, vss.bottom, right, vss.top))
-
-
-def _via_array(canvas, bottom: str, top: str, area) -> None:
-    """Cuts between two metals over an area that both already cover."""
-    from rims.views.gds import Box, snap
-
-    cut = {"Metal3": "Via3", "Metal4": "Via4"}[bottom]
-    pitch, size, margin = 0.5, 0.19, 0.1
-    columns = max(1, int((area.width - 2 * margin - size) // pitch) + 1)
-    rows = max(1, int((area.height - 2 * margin - size) // pitch) + 1)
-    x0 = area.centre[0] - ((columns - 1) * pitch) / 2
-    y0 = area.centre[1] - ((rows - 1) * pitch) / 2
-    for column in range(columns):
-        for row in range(rows):
-            x, y = snap(x0 + column * pitch), snap(y0 + row * pitch)
-            canvas.rect(cut, Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))

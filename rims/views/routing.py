@@ -15,6 +15,7 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 CUT_UM = 0.19
 CUT_PITCH_UM = 0.41
+ARRAY_PITCH_UM = 0.5
 STUB_UM = 0.3
 WIDE_STUB_UM = 1.0
 TRACK_UM = 0.5
@@ -25,15 +26,21 @@ STUB_GAP_UM = 0.3
 def cut_array(canvas: Canvas, lower: str, area: Box) -> int:
     """Cuts from one metal to the next, at the least pitch, inside an area
     that both metals cover with their enclosure to spare. Returns the count."""
-    columns = int((area.width - CUT_UM) / CUT_PITCH_UM + 1e-9) + 1
-    rows = int((area.height - CUT_UM) / CUT_PITCH_UM + 1e-9) + 1
     if area.width < CUT_UM - 1e-9 or area.height < CUT_UM - 1e-9:
         raise ValueError(f"no {CUTS[lower]} fits in {area}")
+    columns = int((area.width - CUT_UM) / CUT_PITCH_UM + 1e-9) + 1
+    rows = int((area.height - CUT_UM) / CUT_PITCH_UM + 1e-9) + 1
+
+    # An array of more than three cuts both ways needs wider space in one direction (Vn.b1).
+    pitch = CUT_PITCH_UM
+    if columns > 3 and rows > 3:
+        pitch = ARRAY_PITCH_UM
+        rows = int((area.height - CUT_UM) / pitch + 1e-9) + 1
     x0 = area.centre[0] - (columns - 1) * CUT_PITCH_UM / 2
-    y0 = area.centre[1] - (rows - 1) * CUT_PITCH_UM / 2
+    y0 = area.centre[1] - (rows - 1) * pitch / 2
     for column in range(columns):
         for row in range(rows):
-            x, y = snap(x0 + column * CUT_PITCH_UM), snap(y0 + row * CUT_PITCH_UM)
+            x, y = snap(x0 + column * CUT_PITCH_UM), snap(y0 + row * pitch)
             canvas.rect(CUTS[lower], Box(x - CUT_UM / 2, y - CUT_UM / 2, x + CUT_UM / 2, y + CUT_UM / 2))
     return columns * rows
 
