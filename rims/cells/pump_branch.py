@@ -382,5 +382,15 @@ def draw_branch(branch: PumpBranch, canvas) -> None:
         side = "upper" if "upper" in tracks[net] else "lower"
         track = tracks[net][side]
         canvas.pin(net, "Metal4", Box(track.right - PIN_UM, track.bottom, track.right, track.top))
+    # names for the benches' probes: the pump nodes at their track ends and the
+    # driven plates at their capacitors' corner tabs, where nothing lies under them
+    for net in ("M1", "MID", "M2", "X", "XO"):
+        side = "upper" if "upper" in tracks[net] else "lower"
+        track = tracks[net][side]
+        canvas.name_net(net, "Metal4", Box(track.right - PIN_UM, track.bottom, track.right, track.top))
+    for name, _, nets in CAPACITORS:
+        if nets["BOT"] != "VSS":
+            canvas.name_net(nets["BOT"], "Metal5", parts[name].pin("BOT"))
+
     canvas.pin("VCLK", "Metal4", Box(right - PIN_UM, vclk.bottom, right, vclk.top))
     canvas.pin("VSS", "Metal4", Box(right - PIN_UM, vss.bottom, right, vss.top))

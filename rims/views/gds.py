@@ -142,6 +142,15 @@ class Canvas:
             self.labels.append({"net": self.net(net), "layer": layer, "at": [round(snap(x), 3), round(snap(y), 3)]})
         return box
 
+    def name_net(self, net: str, layer: str, box: Box) -> None:
+        """Writes a net's name into the GDS as plain text, in a child cell
+        too. The caller picks a spot where the named metal has no other
+        conductor under it, since Magic gives the text to the lowest one;
+        the name then survives extraction even where LVS cannot match."""
+        x, y = box.centre
+        text = pya.DText(self.net(net), pya.DTrans(snap(x), snap(y)))
+        self.top.shapes(self._layers[f"{layer}.text"]).insert(text)
+
     def instance(self, cell, name: str, x: float, y: float, nets: dict[str, str], rotation: int = 0,
                  mirror: bool = False) -> "Instance":
         """Draws a cell as a child and places it, rotated by a multiple of
