@@ -398,7 +398,7 @@ Planted faults
 
 Two patches, applied to a copy by the sign-off's faults check, must make the
 open-loop bench miss unloaded_vout. With branch B in branch A's clock order,
-a run of the faults check on commit dfb5778 gave an unloaded level of 3.71 V
+a run of the faults check on commit b4a4f2d gave an unloaded level of 3.71 V
 at tt and fast but 2.95 V at slow, so the row is missed at the slow corner
 only. The same run put the largest terminal voltage at 2.07 V to 2.52 V and
 the level at 100 uA at 2.31 V to 2.79 V at every corner.
