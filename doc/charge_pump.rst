@@ -397,21 +397,25 @@ Planted faults
 --------------
 
 Two patches, applied to a copy by the sign-off's faults check, must make the
-open-loop bench miss unloaded_vout. With branch B in branch A's clock order,
-a run of the faults check on commit b4a4f2d gave an unloaded level of 3.71 V
-at tt and fast but 2.95 V at slow, so the row is missed at the slow corner
-only. The same run put the largest terminal voltage at 2.07 V to 2.52 V and
-the level at 100 uA at 2.31 V to 2.79 V at every corner.
+open-loop bench miss a row. With branch B in branch A's clock order, the
+clean-clone run of commit 19e59f2 gave an unloaded level of 3.68 V to 3.71 V,
+above the 3.2 V of unloaded_vout, but put the largest terminal voltage at
+2.40 V to 2.52 V at every corner, so this fault names the row
+open_loop_stress. With PO's gate on X, the same run gave an unloaded level of
+2.49 V to 2.60 V, and that fault names unloaded_vout.
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
      - Patch
+     - Row
    * - branch B given branch A's clock order
      - tests/faults/branch_clock_order.patch
+     - open_loop_stress
    * - PO's gate on the first stage's aux node X in place of XO
      - tests/faults/cts_gate_wrong_phase.patch
+     - unloaded_vout
 
 Open points
 -----------
