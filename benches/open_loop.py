@@ -8,7 +8,7 @@ from pathlib import Path
 
 from rims.checks import sizing, stress
 
-WINDOWS = ("0.8u:1u", "1.8u:2u")
+WINDOWS = ("1u:1.2u", "2.2u:2.4u")
 
 
 def main() -> int:

@@ -199,15 +199,20 @@ Open-loop figures
 -----------------
 
 The open_loop bench (benches/open_loop.sp, run by benches/open_loop.py) holds
-the pump off for 100 ns, starts VBUS at 3.5 V with 100 pF on it, clocks it at
-20 MHz with VCLK on VDD, and reads VBUS unloaded from 0.8 us to 1.0 us and at
-100 uA from 1.8 us to 2.0 us. Its command scans every MOS device of the
+the pump off for 100 ns, starts VBUS at 3.56 V with 100 pF on it, clocks it at
+20 MHz with VCLK on VDD, and reads VBUS unloaded from 1.0 us to 1.2 us and at
+100 uA from 2.2 us to 2.4 us. Its command scans every MOS device of the
 extracted pump for its largest |Vgs|, |Vgd| and |Vds| in both windows
 (rims/checks/stress.py), and evaluates the thesis's stage equation (section
 3.1, no diode drop, two stages, half the load per branch) with the C and Cpar
 that it reads from the same extracted netlist (rims/checks/sizing.py). The
 figures below come from the sign-off run of commit 0722d23, on the netlist
-with wiring resistance.
+with wiring resistance. That run started VBUS at 3.5 V and read it from 0.8 us
+to 1.0 us and from 1.8 us to 2.0 us. A later clean-clone run of the same pump
+read 3.578 V unloaded at slow, 20 mV above the figure below, and its drop
+missed the stage equation by 15.6%, so VBUS was not yet settled in the first
+window, and the bench now starts it at the open-circuit level and waits
+longer.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +277,7 @@ Node levels
 -----------
 
 Each node's level in the middle of each of the four phases of one period
-from 0.9 us, unloaded, at tt, in the same run. P1 is the high time of CK2, P3
+from 0.9 us (from 1.1 us in the bench as it now stands), unloaded, at tt, in the same run. P1 is the high time of CK2, P3
 that of CK1, and P2 and P4 the dead times. The plan's low and high levels,
 with V = 1.165 V, are VDD = 1.2 V, VDD + V = 2.37 V and VDD + 2V = 3.53 V.
 
