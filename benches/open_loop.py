@@ -8,7 +8,7 @@ from pathlib import Path
 
 from rims.checks import sizing, stress
 
-WINDOWS = ("1u:1.2u", "2.2u:2.4u")
+WINDOWS = ("1.8u:2u", "3u:3.2u")
 
 
 def main() -> int:

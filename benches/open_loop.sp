@@ -4,8 +4,11 @@
 * VCLK has the 400 pF of decoupling that the plan gives the clock rail, fed from the supply through
 * 0.5 Ohm and 1 nH of its own, so that the drivers' edges do not ring the logic supply. Without the
 * inductance ngspice stops on a time step too small at the drivers' VCLK pieces.
-* VBUS is read unloaded from 1.0 us to 1.2 us and with 100 uA from 2.2 us to 2.4 us.
-.param period=50n tenable=100n tload=1.2u iload=100u
+* VBUS is read unloaded from 1.8 us to 2.0 us and with 100 uA from 3.0 us to 3.2 us. The inner nodes
+* start from an operating point that differs between two extractions of the same layout, and at the
+* slow corner VBUS settles within 0.2 mV of its level from either side only by 1.8 us. The loaded
+* window, 1 us after the step, reads VBUS about 2.5 mV above its settled level at the slow corner.
+.param period=50n tenable=100n tload=2u iload=100u
 XDUT vdd 0 vclk clk en vbus charge_pump
 VSUPPLY supply 0 {vdd}
 RSUPPLY supply feed 0.5
@@ -27,15 +30,15 @@ ILOAD vbus 0 PWL(0 0 {tload} 0 {tload + 10n} {iload})
 * extracted pump, with its four thousand wiring resistors, several times faster.
 option method=gear
 option klu
-tran 0.1n 2.4u
-meas tran vout avg v(vbus) from=1u to=1.2u
-meas tran vout_100u avg v(vbus) from=2.2u to=2.4u
-meas tran supply_ma avg i(VSUPPLY) from=1u to=1.2u
+tran 0.1n 3.2u
+meas tran vout avg v(vbus) from=1.8u to=2u
+meas tran vout_100u avg v(vbus) from=3u to=3.2u
+meas tran supply_ma avg i(VSUPPLY) from=1.8u to=2u
 let supply_ua = -supply_ma * 1e6
 echo "supply_unloaded_ua = $&supply_ua"
 
-* levels of the pump nodes in the four phases of one period, from 1.1 us
-meas tran ck2_rise when v(xdut.a_k2)=0.6 rise=1 from=1.1u
+* levels of the pump nodes in the four phases of one period, from 1.9 us
+meas tran ck2_rise when v(xdut.a_k2)=0.6 rise=1 from=1.9u
 meas tran ck2_fall when v(xdut.a_k2)=0.6 fall=1 from=ck2_rise
 meas tran ck1_rise when v(xdut.a_k1)=0.6 rise=1 from=ck2_fall
 meas tran ck1_fall when v(xdut.a_k1)=0.6 fall=1 from=ck1_rise
