@@ -9,19 +9,19 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 CELLS := cts_nmos cts_pmos pump_capacitor guard_ring matched_pair current_mirror resistor_string clock_route \
-	clock_driver decoupling phase_generator pump_branch charge_pump
+	clock_driver decoupling phase_generator pump_branch charge_pump comparator
 SIZES := $(shell $(PYTHON) -m rims.build sizes)
 SOURCES := $(wildcard rims/*.py rims/*/*.py rims/views/*.tcl)
 
 # cells whose layouts carry guard rings, clock shields or isolated wells, for the layout query
-QUERIED := cts_nmos guard_ring resistor_string clock_route charge_pump
+QUERIED := cts_nmos guard_ring resistor_string clock_route charge_pump comparator
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 ABSTRACTS := $(CELLS:%=build/lef/%.lef)
 SYMBOLS := $(CELLS:%=build/xschem/%.sym)
 
-.PHONY: all views sizes test query signoff check clean
+.PHONY: all views sizes test query signoff check montecarlo clean
 .DELETE_ON_ERROR:
 
 all: $(NETLISTS) $(LAYOUTS) $(ABSTRACTS) $(SYMBOLS)
@@ -66,6 +66,15 @@ signoff: all
 	$(SIGNOFF) run signoff/pumped_rail.toml
 
 check: test query signoff
+
+# The comparator's offset over more mismatch samples than sign-off takes, on
+# the extracted layout at the typical corner.
+SAMPLES ?= 300
+montecarlo: all
+	rm -rf build/montecarlo
+	$(SIGNOFF) sim signoff/pumped_rail.toml offset --corner tt --samples $(SAMPLES) --out build/montecarlo > build/montecarlo.log 2>&1 \
+		|| { status=$$?; [ $$status -eq 1 ] || { cat build/montecarlo.log; exit $$status; }; }
+	$(PYTHON) -m rims.checks.montecarlo build/montecarlo/spec/offset vos_mv build/montecarlo_offset.md --samples $(SAMPLES)
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
 from rims.cells.charge_pump import ChargePump
 from rims.cells.clock_driver import ClockDriver
 from rims.cells.clock_route import ClockRoute
+from rims.cells.comparator import Comparator
 from rims.cells.cts_nmos import CtsNmos
 from rims.cells.cts_pmos import CtsPmos
 from rims.cells.current_mirror import CurrentMirror
@@ -16,4 +17,4 @@ from rims.cells.resistor_string import ResistorString
 
 CELLS = {cell.name: cell for cell in (CtsNmos, CtsPmos, PumpCapacitor, GuardRing, MatchedPair, CurrentMirror,
                                       ResistorString, ClockRoute, ClockDriver, Decoupling, PhaseGenerator,
-                                      PumpBranch, ChargePump)}
+                                      PumpBranch, ChargePump, Comparator)}

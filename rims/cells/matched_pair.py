@@ -6,7 +6,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from rims.cell import Cell, Pin
-from rims.params import Mosfet, ParameterError
+from rims.params import Mosfet, ParameterError, size_um
 from rims.views import spice
 
 
@@ -17,6 +17,7 @@ def _default_device() -> Mosfet:
 @dataclass(frozen=True)
 class MatchedPairParameters:
     device: Mosfet = field(default_factory=_default_device)
+    bar_pitch: float = 0.8
 
     def __post_init__(self) -> None:
         if not isinstance(self.device, Mosfet):
@@ -26,6 +27,7 @@ class MatchedPairParameters:
         # fingers come in drain-sharing couples, and each device needs an even number of couples
         if self.device.fingers % 4:
             raise ParameterError(f"matched_pair: fingers must be a multiple of 4, got {self.device.fingers}")
+        size_um("matched_pair", "bar_pitch", self.bar_pitch, 0.8, 4.0)
 
     @property
     def dummy(self) -> Mosfet:
@@ -55,7 +57,7 @@ class MatchedPair(Cell):
         device = self.parameters.device
         couples = device.fingers // 2
         row = centroid_row(canvas, device, {"1": couples, "2": couples}, drains={"1": "D1", "2": "D2"},
-                           gates={"1": "G1", "2": "G2"})
+                           gates={"1": "G1", "2": "G2"}, pitch=self.parameters.bar_pitch)
         for net in ("D1", "D2", "S"):
             canvas.pin(net, "Metal3", row.bars[f"{net} below"])
         for net in ("G1", "G2"):

@@ -148,7 +148,7 @@ class FingerRow:
 
 
 def finger_row(canvas: Canvas, model: str, width: float, length: float, gates: list[str], strips: list[str],
-               tie_net: str) -> FingerRow:
+               tie_net: str, pitch: float = BAR_PITCH) -> FingerRow:
     """One kit device of len(gates) fingers, with every finger's gate and
     every diffusion strip wired on its own to a Metal3 bar of its net.
 
@@ -156,7 +156,8 @@ def finger_row(canvas: Canvas, model: str, width: float, length: float, gates: l
     the order they first appear. Gates on tie_net go straight up on Metal1
     to the substrate or well tap above the bars, which is tie_net's pin. A
     net found both above and below gets one bar on each side, joined at the
-    left end.
+    left end. Bars lie pitch apart; a wider pitch lowers the coupling
+    between nets that must not see each other's swing.
     """
     if len(strips) != len(gates) + 1:
         raise ValueError(f"{len(gates)} fingers need {len(gates) + 1} strips, got {len(strips)}")
@@ -172,11 +173,17 @@ def finger_row(canvas: Canvas, model: str, width: float, length: float, gates: l
     below = list(dict.fromkeys(strips))
     above = list(dict.fromkeys(net for net in gates if net != tie_net))
     joined = [net for net in above if net in below]
-    link_x = left - 0.5
+    # Several joined nets take the outermost bars, each with its link further
+    # left than the one inside it, so that no link crosses another net's bar.
+    if len(joined) > 1:
+        below = [net for net in below if net not in joined] + joined
+        above = [net for net in above if net not in joined] + joined
+    links = {net: left - 0.5 - index * BAR_PITCH for index, net in enumerate(joined)}
+    link_x = min(links.values(), default=left - 0.5)
     bars = {}
 
     def bar(net: str, y: float, key: str) -> Box:
-        start = link_x - BAR_WIDTH / 2 if net in joined else left
+        start = links[net] - BAR_WIDTH / 2 if net in joined else left
         bars[key] = canvas.rect("Metal3", Box(start, y - BAR_WIDTH / 2, right, y + BAR_WIDTH / 2))
         return bars[key]
 
@@ -184,7 +191,7 @@ def finger_row(canvas: Canvas, model: str, width: float, length: float, gates: l
         canvas.rect("Via2", Box(x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2))
 
     # strips down to their bars
-    lower = {net: bar(net, -0.6 - index * BAR_PITCH, f"{net} below") for index, net in enumerate(below)}
+    lower = {net: bar(net, -0.6 - index * pitch, f"{net} below") for index, net in enumerate(below)}
     for net, strip in zip(strips, strip_boxes):
         cx, cy = strip.centre
         canvas.rect("Metal1", Box(cx - 0.105, cy - 0.145, cx + 0.105, cy + 0.145))
@@ -194,8 +201,8 @@ def finger_row(canvas: Canvas, model: str, width: float, length: float, gates: l
         via2(cx, bar_y)
 
     # gates up to their bars, or to the tap
-    upper = {net: bar(net, top + 1.2 + index * BAR_PITCH, f"{net} above") for index, net in enumerate(above)}
-    tap_y = top + 1.2 + len(above) * BAR_PITCH + 0.3
+    upper = {net: bar(net, top + 1.2 + index * pitch, f"{net} above") for index, net in enumerate(above)}
+    tap_y = top + 1.2 + (len(above) - 1) * pitch + BAR_PITCH + 0.3 if above else top + 1.2 + 0.3
     for net, gate in zip(gates, gate_boxes):
         cx = gate.centre[0]
         half = max(gate.width, 0.3) / 2
@@ -212,7 +219,8 @@ def finger_row(canvas: Canvas, model: str, width: float, length: float, gates: l
 
     # nets with a bar on both sides
     for net in joined:
-        canvas.rect("Metal3", Box(link_x - BAR_WIDTH / 2, lower[net].bottom, link_x + BAR_WIDTH / 2, upper[net].top))
+        x = links[net]
+        canvas.rect("Metal3", Box(x - BAR_WIDTH / 2, lower[net].bottom, x + BAR_WIDTH / 2, upper[net].top))
 
     # tap across the row
     tap_width = right - left
@@ -230,7 +238,7 @@ def finger_row(canvas: Canvas, model: str, width: float, length: float, gates: l
 
 
 def centroid_row(canvas: Canvas, device: Mosfet, couples: dict[str, int], drains: dict[str, str],
-                 gates: dict[str, str]) -> FingerRow:
+                 gates: dict[str, str], pitch: float = BAR_PITCH) -> FingerRow:
     """Devices of one size split into couples, two fingers about a shared
     drain, in a common-centroid row with a source on S between couples. A
     dummy finger at each end has its gate on B and both diffusions on S."""
@@ -240,5 +248,6 @@ def centroid_row(canvas: Canvas, device: Mosfet, couples: dict[str, int], drains
         gate_nets += [gates[name], gates[name]]
     strips.append("S")
     gate_nets.append("B")
-    return finger_row(canvas, device.model, device.width, device.length, gate_nets, strips, tie_net="B")
+    return finger_row(canvas, device.model, device.width, device.length, gate_nets, strips, tie_net="B",
+                      pitch=pitch)
 

@@ -37,6 +37,7 @@ from the one just built.
 | phase_generator | non-overlapping phases CK1 and CK2, aux phases CK3 and CK4 nested in them, stopped by EN | VDD, VSS, CLK, EN, C1 to C4, ENB |
 | pump_branch | one branch of charge pump (II): switches, precharge, pump and aux capacitors, drivers | see doc/charge_pump.rst |
 | charge_pump | two branches, the phase generator and VDD decoupling | VDD, VSS, VCLK, CLK, EN, VBUS |
+| comparator | source-coupled pair with positive feedback, output stage and enable, inside a guard ring | INP, INN, EN, IBIAS, OUT, VDD, VSS |
 
 ## Tools
 
@@ -61,11 +62,15 @@ make            # builds every view of every cell under build/
 make check      # runs the tests, the layout query and the whole sign-off
 ```
 
+`make montecarlo SAMPLES=300` runs the comparator's offset bench with more
+mismatch samples and writes a summary to build/montecarlo_offset.md.
+
 ## Documents
 
 | Document | Contents |
 |---|---|
 | doc/primitives.rst | the primitive cells, their pins, parameters and drawing |
 | doc/charge_pump.rst | the charge pump, its clocks and drivers, and its open-loop figures |
+| doc/comparator.rst | the regulation comparator, its offset, hysteresis and delay |
 | doc/design_review.rst | findings against the plan and the test or run that covers each |
 | doc/ci_time.rst | how long each part of continuous integration takes |
