@@ -2,14 +2,11 @@
 and the hand check of its hysteresis against the thesis's expression."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
+from schematic_bench import run_bench
 
 from rims.cells.comparator import NMOS_ROW, PMOS_ROW, Comparator, ComparatorParameters, row_devices
 from rims.checks import hysteresis
@@ -18,7 +15,6 @@ from rims.params import GRID_UM, Mosfet, ParameterError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "comparator"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DEFAULT = ComparatorParameters()
 
@@ -167,26 +163,7 @@ def test_agreement_band(simulated, hand, expected):
 # Benches on the schematic
 
 def run_deck(folder: Path, deck: str) -> str:
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on the PATH")
-    osdi = sorted(KIT.glob("osdi/*.osdi"))
-    models = KIT / "models" / "cornerMOSlv.lib"
-    assert osdi and models.is_file(), f"the kit's MOS models are missing under {KIT}"
-    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi) + "set num_threads=1\n")
-    body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
-    (folder / "run.sp").write_text(
-        f"* {deck} on the schematic comparator, tt, 1.2 V, 27 C\n"
-        f".lib {models} mos_tt\n"
-        ".temp 27\n"
-        ".param vdd=1.2\n"
-        f".include {ROOT / 'cells' / 'comparator.spice'}\n"
-        + body)
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    text = result.stdout + result.stderr
-    assert result.returncode == 0, text
-    return text
+    return run_bench(folder, ROOT / "benches" / deck, ("comparator",))
 
 
 @pytest.fixture(scope="module")

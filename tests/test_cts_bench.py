@@ -7,17 +7,14 @@ the bench shows up as a factor of 2.
 """
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from schematic_bench import run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "cts_bench"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 DECK = ROOT / "benches" / "cts.sp"
 
 SWITCHES = ("n1", "p12", "n12", "po")
@@ -109,29 +106,8 @@ def device_size(netlist, device="XM1"):
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
-    """Runs benches/cts.sp on the committed schematic netlists, with the header that signoff gives a tt run."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on the PATH")
-    osdi = sorted(KIT.glob("osdi/*.osdi"))
-    models = KIT / "models" / "cornerMOSlv.lib"
-    assert osdi and models.is_file(), f"the kit's MOS models are missing under {KIT}"
-
-    folder = tmp_path_factory.mktemp("cts")
-    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi) + "set num_threads=1\n")
-    body = DECK.read_text().split("\n", 1)[1]
-    (folder / "run.sp").write_text(
-        "* cts bench on the schematic cells, tt, 1.2 V, 27 C\n"
-        f".lib {models} mos_tt\n"
-        ".temp 27\n"
-        f".param vdd={VDD_V}\n"
-        + "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in ("cts_nmos", "cts_pmos"))
-        + body)
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    text = result.stdout + result.stderr
-    assert result.returncode == 0, text
-    return text
+    """Runs benches/cts.sp on the committed schematic netlists."""
+    return run_bench(tmp_path_factory.mktemp("cts"), DECK, ("cts_nmos", "cts_pmos"), VDD_V)
 
 
 # Tests
