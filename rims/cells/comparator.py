@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 from rims.cell import Cell, Pin
 from rims.cells.current_mirror import CurrentMirror, CurrentMirrorParameters
-from rims.cells.guard_ring import GuardRing, GuardRingParameters
+from rims.cells.guard_ring import WELL_MARGIN_UM, GuardRing, GuardRingParameters
 from rims.cells.matched_pair import MatchedPair, MatchedPairParameters
 from rims.params import Mosfet, ParameterError, size_um
 from rims.views import spice
@@ -253,7 +253,7 @@ def draw_comparator(comparator: Comparator, canvas) -> None:
     ring.move_to(inner.left - (ring_parameters.outer_width - ring_parameters.inner_width) / 2,
                  inner.bottom - (ring_parameters.outer_width - ring_parameters.inner_width) / 2)
     p_ring_y = inner.bottom - ring_parameters.p_ring_width / 2
-    n_ring_active = ring_parameters.n_ring_width - 2 * 0.24
+    n_ring_active = ring_parameters.n_ring_width - 2 * WELL_MARGIN_UM
     n_ring_y = inner.bottom - ring_parameters.p_ring_width - ring_parameters.ring_spacing - n_ring_active / 2
     for net, y in (("VSS", p_ring_y), ("VDD", n_ring_y)):
         _tap_stack(canvas, strap_x[net], y)
