@@ -215,3 +215,15 @@ def test_the_hand_value_fails_a_factor_of_two_either_way(sweeps, bench):
     assert 2.5 < ratio < 4.5
     # the band itself: what the comparison would say of a bench figure off by 2
     assert not hysteresis.agrees(2 * hand, hand) and not hysteresis.agrees(hand / 2, hand)
+
+
+def test_enable_turns_the_comparator_off_with_out_low(tmp_path):
+    # INP is 10 mV above INN, which drives OUT high while enabled
+    text = run_bench(tmp_path, CASES / "enable.sp", ("comparator",))
+    found = {}
+    for name in ("disabled_out_v", "disabled_supply_ua", "enabled_out_v", "enabled_supply_ua"):
+        match = re.search(rf"(?m)^{name} = ({NUMBER})\s*$", text)
+        assert match, f"enable.sp printed no {name}"
+        found[name] = float(match[1])
+    assert found["disabled_out_v"] < 0.05 and found["enabled_out_v"] > 1.15
+    assert found["disabled_supply_ua"] < 0.1 < 10 < found["enabled_supply_ua"]
