@@ -139,6 +139,10 @@ signoff takes the 40 samples at the typical corner only. The 40 fixed seeds
 give a mean of -0.10 mV and a sigma of 0.89 mV, against 0.98 mV that
 Pelgrom's law gives for the input pair alone (doc/primitives.rst).
 
+With EN low and INP 10 mV above INN, the schematic at tt holds OUT at 0 V and
+draws 27 nA from VDD, against 33 uA enabled (tests/test_comparator.py, with a
+PMOS mirror feeding IBIAS).
+
 The slow corner's delay has 0.3 ns of margin. Widening the bar pitch to
 2.4 um, or a single finger each for M7 and M8, made it slower; a tail of
 24 uA gave 27.5 ns for 4 uA more.
