@@ -223,7 +223,9 @@ value, so the drop at slow reads about 1.5% smaller than settled. With the
 settled drop the slow corner's error would be about -15.5%, just outside the
 row. The stage equation leaves out the switches' resistance: in the same
 continued runs the drop at ss came to 9% above the equation at 27 C, and 16%
-above it at 125 C.
+above it at 125 C. The clean-clone run of commit 0bc4be2, with these
+windows, read unloaded levels of 3.571 V, 3.573 V and 3.567 V and drop errors
+of -4.0%, -14.7% and +0.2% at tt, slow and fast.
 
 Node levels
 -----------
