@@ -9,6 +9,41 @@ from rims.views import spice, xschem
 
 
 @dataclass(frozen=True)
+class RowDevice:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    fingers: int
+
+
+def row_devices(row: str, supply: str) -> list[RowDevice]:
+    """The devices of a row of fingers, written "STRIP NAME:GATE STRIP ...",
+    each with its fingers counted. A device's fingers must all lie between
+    the same two nets, in either order; the supply side of its first finger,
+    or else that finger's right-hand strip, is its source."""
+    words = row.split()
+    if len(words) % 2 == 0 or len(words) < 3:
+        raise ValueError(f"a row alternates strips and fingers and starts and ends on a strip: {row!r}")
+    found: dict[str, RowDevice] = {}
+    for index in range(1, len(words), 2):
+        name, _, gate = words[index].partition(":")
+        if not gate:
+            raise ValueError(f"finger {words[index]!r} names no gate")
+        left, right = words[index - 1], words[index + 1]
+        device = found.get(name)
+        if device is None:
+            source = left if left == supply else right
+            drain = right if source == left else left
+            found[name] = RowDevice(name, drain, gate, source, 1)
+        elif device.gate != gate or {device.drain, device.source} != {left, right}:
+            raise ValueError(f"{name} has fingers between different nets")
+        else:
+            found[name] = RowDevice(name, device.drain, gate, device.source, device.fingers + 1)
+    return list(found.values())
+
+
+@dataclass(frozen=True)
 class Pin:
     name: str
     direction: str = "inout"

@@ -159,15 +159,43 @@ def finger_row(canvas: Canvas, model: str, width: float, length: float, gates: l
     left end. Bars lie pitch apart; a wider pitch lowers the coupling
     between nets that must not see each other's swing.
     """
-    if len(strips) != len(gates) + 1:
-        raise ValueError(f"{len(gates)} fingers need {len(gates) + 1} strips, got {len(strips)}")
+    return segment_row(canvas, model, [(width, length, gates, strips)], tie_net, pitch)
+
+
+# keeps the pSD of two PMOS segments 0.31 um apart (pSD.b)
+SEGMENT_GAP_UM = 0.9
+# a strip of a finger narrower than this needs a longer landing for its Metal1 area (M1.d)
+NARROW_FINGER_UM = 0.5
+
+
+def segment_row(canvas: Canvas, model: str, segments: list[tuple[float, float, list[str], list[str]]],
+                tie_net: str, pitch: float = BAR_PITCH, short_bars: bool = False) -> FingerRow:
+    """Kit devices of one type side by side, each given as (width, length,
+    gates, strips) and wired as finger_row wires one device. With
+    short_bars, a bar that no link joins starts at its net's leftmost
+    finger, so that a net with fingers only near the right end carries
+    less wire."""
     pmos = model == "sg13_lv_pmos"
-    placed = canvas.place("pmos" if pmos else "nmos", 0.0, 0.0, w=width * len(gates), l=length, ng=len(gates))
-    strip_boxes = [box for box in placed.boxes("Metal1") if box.height > 0.2]
-    gate_boxes = placed.boxes("GatPoly")
-    if len(strip_boxes) != len(strips) or len(gate_boxes) != len(gates):
-        raise RuntimeError(f"the PCell drew {len(strip_boxes)} strips and {len(gate_boxes)} gates")
-    top = width
+    strip_boxes, gate_boxes, strips, gates, tops, strip_widths = [], [], [], [], [], []
+    x = 0.0
+    for width, length, segment_gates, segment_strips in segments:
+        if len(segment_strips) != len(segment_gates) + 1:
+            raise ValueError(f"{len(segment_gates)} fingers need {len(segment_gates) + 1} strips, "
+                             f"got {len(segment_strips)}")
+        placed = canvas.place("pmos" if pmos else "nmos", x, 0.0, w=width * len(segment_gates), l=length,
+                              ng=len(segment_gates))
+        found_strips = [box for box in placed.boxes("Metal1") if box.height > 0.2]
+        found_gates = placed.boxes("GatPoly")
+        if len(found_strips) != len(segment_strips) or len(found_gates) != len(segment_gates):
+            raise RuntimeError(f"the PCell drew {len(found_strips)} strips and {len(found_gates)} gates")
+        strip_boxes += found_strips
+        gate_boxes += found_gates
+        strips += segment_strips
+        gates += segment_gates
+        tops += [width] * len(segment_gates)
+        strip_widths += [width] * len(segment_strips)
+        x = found_strips[-1].right + SEGMENT_GAP_UM + (x - found_strips[0].left)
+    top = max(tops)
     left, right = strip_boxes[0].left - 0.3, strip_boxes[-1].right + 0.3
 
     below = list(dict.fromkeys(strips))
@@ -180,10 +208,18 @@ def finger_row(canvas: Canvas, model: str, width: float, length: float, gates: l
         above = [net for net in above if net not in joined] + joined
     links = {net: left - 0.5 - index * BAR_PITCH for index, net in enumerate(joined)}
     link_x = min(links.values(), default=left - 0.5)
+    first = {}
+    for net, box in zip(strips, strip_boxes):
+        first.setdefault(net, box.left)
+    for net, box in zip(gates, gate_boxes):
+        first[net] = min(first.get(net, box.left), box.left - 0.2)
     bars = {}
 
     def bar(net: str, y: float, key: str) -> Box:
-        start = links[net] - BAR_WIDTH / 2 if net in joined else left
+        if net in joined:
+            start = links[net] - BAR_WIDTH / 2
+        else:
+            start = first[net] - 0.1 if short_bars else left
         bars[key] = canvas.rect("Metal3", Box(start, y - BAR_WIDTH / 2, right, y + BAR_WIDTH / 2))
         return bars[key]
 
@@ -192,9 +228,10 @@ def finger_row(canvas: Canvas, model: str, width: float, length: float, gates: l
 
     # strips down to their bars
     lower = {net: bar(net, -0.6 - index * pitch, f"{net} below") for index, net in enumerate(below)}
-    for net, strip in zip(strips, strip_boxes):
+    for net, strip, strip_width in zip(strips, strip_boxes, strip_widths):
         cx, cy = strip.centre
-        canvas.rect("Metal1", Box(cx - 0.105, cy - 0.145, cx + 0.105, cy + 0.145))
+        drop = 0.15 if strip_width < NARROW_FINGER_UM else 0.0
+        canvas.rect("Metal1", Box(cx - 0.105, cy - 0.145 - drop, cx + 0.105, cy + 0.145))
         canvas.rect("Via1", Box(cx - VIA1 / 2, cy - VIA1 / 2, cx + VIA1 / 2, cy + VIA1 / 2))
         bar_y = lower[net].centre[1]
         canvas.rect("Metal2", Box(cx - 0.1, bar_y - VIA1 / 2 - 0.05, cx + 0.1, cy + VIA1 / 2 + 0.05))
@@ -203,18 +240,18 @@ def finger_row(canvas: Canvas, model: str, width: float, length: float, gates: l
     # gates up to their bars, or to the tap
     upper = {net: bar(net, top + 1.2 + index * pitch, f"{net} above") for index, net in enumerate(above)}
     tap_y = top + 1.2 + (len(above) - 1) * pitch + BAR_PITCH + 0.3 if above else top + 1.2 + 0.3
-    for net, gate in zip(gates, gate_boxes):
+    for net, gate, gate_top in zip(gates, gate_boxes, tops):
         cx = gate.centre[0]
         half = max(gate.width, 0.3) / 2
-        canvas.rect("GatPoly", Box(cx - half, top + 0.12, cx + half, top + 0.5))
-        canvas.rect("Cont", Box(cx - CONTACT / 2, top + 0.24, cx + CONTACT / 2, top + 0.4))
+        canvas.rect("GatPoly", Box(cx - half, gate_top + 0.12, cx + half, gate_top + 0.5))
+        canvas.rect("Cont", Box(cx - CONTACT / 2, gate_top + 0.24, cx + CONTACT / 2, gate_top + 0.4))
         if net == tie_net:
-            canvas.rect("Metal1", Box(cx - 0.13, top + 0.19, cx + 0.13, tap_y + 0.5))
+            canvas.rect("Metal1", Box(cx - 0.13, gate_top + 0.19, cx + 0.13, tap_y + 0.5))
             continue
-        canvas.rect("Metal1", Box(cx - 0.13, top + 0.19, cx + 0.13, top + 0.84))
-        canvas.rect("Via1", Box(cx - VIA1 / 2, top + 0.6, cx + VIA1 / 2, top + 0.6 + VIA1))
+        canvas.rect("Metal1", Box(cx - 0.13, gate_top + 0.19, cx + 0.13, gate_top + 0.84))
+        canvas.rect("Via1", Box(cx - VIA1 / 2, gate_top + 0.6, cx + VIA1 / 2, gate_top + 0.6 + VIA1))
         bar_y = upper[net].centre[1]
-        canvas.rect("Metal2", Box(cx - 0.1, top + 0.55, cx + 0.1, bar_y + VIA1 / 2 + 0.05))
+        canvas.rect("Metal2", Box(cx - 0.1, gate_top + 0.55, cx + 0.1, bar_y + VIA1 / 2 + 0.05))
         via2(cx, bar_y)
 
     # nets with a bar on both sides
