@@ -22,7 +22,6 @@ THREE_TAPS = ResistorStringParameters((0.600, 0.350, 0.150), Resistor("rppd", 2.
     lambda: ResistorStringParameters(ratios=(0.3, 0.2, 0.2)),
     lambda: ResistorStringParameters(ratios=(0.300, 0.200, 0.107, 0.05572)),
     lambda: ResistorStringParameters(ratios=(0.200, 0.1999)),
-    lambda: ResistorStringParameters(ratios=()),
     lambda: ResistorStringParameters(ratios=tuple(k / 375 for k in (330, 300, 250, 200, 150, 112, 75, 40, 21))),
     lambda: ResistorStringParameters(ratios=[0.3, 0.2]),
     lambda: ResistorStringParameters(ratios=("0.3", 0.2)),
@@ -46,6 +45,15 @@ def test_parameters_accept_values_just_inside_their_limits():
     ResistorStringParameters(ratios=(0.300, 0.200, 0.107, 0.05573))
     ResistorStringParameters(ratios=tuple(k / 375 for k in (300, 250, 200, 150, 112, 75, 40, 21)))
     ResistorStringParameters(ratios=(0.999, 0.001), units=1000, rows=20)
+
+
+def test_a_string_without_taps_is_a_plain_resistor():
+    parameters = ResistorStringParameters((), Resistor("rppd", 0.5, 10.0), units=20, rows=2)
+    string = ResistorString(parameters)
+    assert [pin.name for pin in string.pins] == ["TOP", "VSS"]
+    assert parameters.total_ohm == pytest.approx(20 * parameters.unit_ohm)
+    series = [line for line in string.devices() if line.startswith("XR") and not line.startswith("XRD")]
+    assert len(series) == 20 and series[-1].split()[1] == "TOP" and series[0].split()[2] == "VSS"
 
 
 def test_default_taps_land_on_unit_boundaries():

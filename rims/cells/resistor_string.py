@@ -109,7 +109,8 @@ class Serpentine:
 @dataclass(frozen=True)
 class ResistorStringParameters:
     """Tap ratios are tap voltage over TOP voltage, highest first. Each is
-    realised as a whole count of unit segments below the tap.
+    realised as a whole count of unit segments below the tap. A string
+    without taps is a plain resistor from TOP to VSS.
 
     The default count is 375 units of 1 um by 10 um, about 1 MOhm in all.
     Fewer units would do for the 0.5% rounding limit, the fewest being 214,
@@ -124,8 +125,8 @@ class ResistorStringParameters:
     rows: int = 5
 
     def __post_init__(self) -> None:
-        if not isinstance(self.ratios, tuple) or not 1 <= len(self.ratios) <= MAX_TAPS:
-            _refuse(f"ratios must be a tuple of 1 to {MAX_TAPS} numbers, got {self.ratios!r}")
+        if not isinstance(self.ratios, tuple) or not len(self.ratios) <= MAX_TAPS:
+            _refuse(f"ratios must be a tuple of up to {MAX_TAPS} numbers, got {self.ratios!r}")
         for ratio in self.ratios:
             if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not 0.0 < ratio < 1.0:
                 _refuse(f"a tap ratio must be a number strictly between 0 and 1, got {ratio!r}")
