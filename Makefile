@@ -9,12 +9,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 CELLS := cts_nmos cts_pmos pump_capacitor guard_ring matched_pair current_mirror resistor_string clock_route \
-	clock_driver decoupling phase_generator pump_branch charge_pump comparator
+	clock_driver decoupling phase_generator pump_branch charge_pump comparator ring_vco
 SIZES := $(shell $(PYTHON) -m rims.build sizes)
 SOURCES := $(wildcard rims/*.py rims/*/*.py rims/views/*.tcl)
 
 # cells whose layouts carry guard rings, clock shields or isolated wells, for the layout query
-QUERIED := cts_nmos guard_ring resistor_string clock_route charge_pump comparator
+QUERIED := cts_nmos guard_ring resistor_string clock_route charge_pump comparator ring_vco
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)

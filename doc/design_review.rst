@@ -15,9 +15,10 @@ Findings of the changed plan holds DR-11 to DR-15, which the plan's review
 found in the changed plan and recomputed from the plan's numbers. Isolated
 wells holds P-1, a case in the cells already built that a probe on a copy of
 the project found. Cases of the charge pump holds P-2 to P-6, which the
-open-loop bench showed while the charge pump was built. The closing note,
-Limits of the cells built so far, says what the built cells and their checks
-cannot show.
+open-loop bench showed while the charge pump was built. Review of the ring
+oscillator's change holds VR-1 to VR-8, from a reading of the plan as the ring
+oscillator changed it. The closing note, Limits of the cells built so far, says
+what the built cells and their checks cannot show.
 
 Where the covering bench or test does not exist yet, the row names the one
 that will cover it, and signoff/pending keeps that item open. A rule for a part
@@ -388,6 +389,91 @@ control cell.
      - None yet. The control cell and the sequence bench must show that a
        cut transfer stresses no switch.
      - The reason of unbuilt:cell:control in signoff/pending.
+
+Review of the ring oscillator's change
+--------------------------------------
+
+The ring oscillator departs from the plan's section Regulation in two ways
+(doc/ring_vco.rst). Both paths are starved from a threshold-referenced source
+in place of a beta multiplier, and the slow inverter is a clocked inverter
+rather than an inverter behind a transmission gate. One fresh reviewer, given
+the specification and the changed section alone, worked cases through it by
+hand. The rows below are its findings with what the built cell does about
+each. It also worked cases that hold, among them fast_mhz and slow_khz at
+every corner, the upper regulation window at 24.3 MHz, the EN-low state and
+current, and the charge that the clocked inverter shares onto a stage node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Response
+     - Covered by
+   * - VR-1
+     - medium
+     - On the slow path the last stage crosses the CLK buffer's threshold at
+       0.4 mV/ns to 0.6 mV/ns, so a CLK edge takes 5 ns to 30 ns, and a few
+       millivolts of supply noise or kick in that time would split it into
+       runts.
+     - A weak keeper from CLK onto CLKB gives the buffer hysteresis. Before
+       it, a SEL toggle at one phase gave CLK pulses of 0.34 ns and 1.06 ns.
+       Supply noise during a slow edge is not simulated.
+     - The project row min_pulse_ns. Supply noise: none yet.
+   * - VR-2
+     - medium
+     - The 20 uW that the plan gives the oscillator, its bias and the VREF
+       divider was not shown to hold, and an estimate by parts straddled it.
+     - The reference runs at 1.0 uA, and the bench prints the supply
+       current: 8.7 uA (10.4 uW) at tt on the fast path, 9.6 uA at the fast
+       corner.
+     - The vco bench's fast_current_ua and slow_current_ua, printed.
+   * - VR-3
+     - medium
+     - The phase generator was checked only with 50% duty down to 16.7 ns
+       pulses, and the ring's duty is not 50%.
+     - CLK is high for about 61% of the fast period, and the shortest pulse
+       is 15.7 ns. The phase generator's bench still runs at 50% duty.
+     - None yet. The block's benches drive the phase generator from the ring.
+   * - VR-4
+     - medium
+     - start_ns was not estimated for the new bias, whose loop node starts
+       from its off level and which oscillated without compensation.
+     - The extracted cell starts in 235 ns to 365 ns. A first layout whose
+       loop rang gave CLK pulses of 7.8 ns during the start, and 1 pF on the
+       mirror gate made the start monotonic.
+     - The project row start_ns.
+   * - VR-5
+     - low
+     - With SEL low when EN rises, the first full period ends after about
+       10 us, and the rail's start waits as long.
+     - The bench measures the start with SEL high, as the comparator gives
+       it while the rail is low. A SEL held low at enable is the control
+       logic's to prevent.
+     - unbuilt:cell:control.
+   * - VR-6
+     - low
+     - Packets at the upper trip give about 51 mV of overshoot against the
+       56.5 mV left when VREF is 8 mV high, with 5.5 mV of margin.
+     - fast_mhz is 25.6 MHz at most, at the slow corner.
+     - The regulation bench's vout_max (regulated_high).
+   * - VR-7
+     - low
+     - EN falling while CLK is high pulls the last stage low at once and
+       cuts the CLK pulse short.
+     - Not changed. Whether a cut pulse reaches a switch depends on how the
+       control logic orders the oscillator's and the phase generator's
+       enables (row P-6).
+     - unbuilt:cell:control, the sequence bench.
+   * - VR-8
+     - low
+     - The bias loop's stability after extraction was not shown.
+     - The extracted loop rang for about 1 us with 240 fF alone. With 1 pF
+       on the mirror gate every CLK period shortens steadily to its final
+       value at all three corners.
+     - The project row start_ns, and the fast periods read after 1 us.
 
 Limits of the cells built so far
 --------------------------------

@@ -194,6 +194,9 @@ the regulation tap 0.47% high, 14 mV at a VBUS of 3.0 V, against the 9 mV that
 the regulation budget gives the divider. Each unit is 2654 ohm in the kit's
 model, 995 kOhm in all, and the cell is 109.01 um by 63.06 um.
 
+A string without taps is a plain resistor from TOP to VSS. The ring
+oscillator's bias resistor is one, of 80 units of 0.5 um by 10 um.
+
 Signoff's LVS merges the segments between taps and drops the dummies, so it
 compares the places of the taps and not each segment, and a missing dummy
 would pass it. tests/test_resistor_string.py runs the netlist in ngspice at
@@ -364,8 +367,9 @@ Other sizes
 narrowest routed width, long channels, twenty fingers, odd finger counts, a
 row of small capacitors, the smallest and a wide guard ring, a PMOS pair of
 short fingers, a pair of long fingers, a PMOS mirror of ratio 4, a wide mirror
-of ratio 2, a Metal2 clock route over a Metal1 plane, and resistor strings of
-three and of eight taps. tests/test_sizes.py builds them and puts them through
+of ratio 2, a Metal2 clock route over a Metal1 plane, resistor strings of
+three and of eight taps and one without taps, and a ring oscillator of five
+stages with other inverter sizes. tests/test_sizes.py builds them and puts them through
 signoff's DRC, and through its LVS where the cell holds a device.
 
 Layout query

@@ -16,6 +16,7 @@ from rims.cells.guard_ring import GuardRing, GuardRingParameters
 from rims.cells.matched_pair import MatchedPair, MatchedPairParameters
 from rims.cells.pump_capacitor import PumpCapacitor, PumpCapacitorParameters
 from rims.cells.resistor_string import ResistorString, ResistorStringParameters
+from rims.cells.ring_vco import RingVco, RingVcoParameters
 from rims.params import Capacitor, Mosfet, Resistor
 
 
@@ -48,6 +49,11 @@ SIZES = {
         (0.600, 0.350, 0.150), Resistor("rppd", 2.0, 20.0), units=20, rows=2)),
     "resistor_string_eight_taps": (ResistorString, ResistorStringParameters(
         (0.800, 0.667, 0.533, 0.400, 0.299, 0.200, 0.107, 0.056), Resistor("rppd", 0.5, 5.0), units=375, rows=5)),
+    "resistor_string_plain": (ResistorString, ResistorStringParameters((), Resistor("rppd", 0.5, 10.0), units=20,
+                                                                       rows=2)),
+    "ring_vco_five_stages": (RingVco, RingVcoParameters(stages=5, fast_nmos=_nmos(0.6, 0.15, 1),
+                                                        fast_pmos=_pmos(1.2, 0.15, 1), slow_nmos=_nmos(0.4, 0.5, 1),
+                                                        slow_pmos=_pmos(0.5, 0.5, 1), slow_ratio=8, resistor_units=40)),
 }
 
 

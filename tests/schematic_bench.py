@@ -20,13 +20,15 @@ def run_bench(folder: Path, deck: Path, cells: tuple[str, ...], vdd: float = 1.2
         pytest.fail("ngspice is not on the PATH")
     osdi = sorted(KIT.glob("osdi/*.osdi"))
     models = KIT / "models" / "cornerMOSlv.lib"
-    assert osdi and models.is_file(), f"the kit's MOS models are missing under {KIT}"
+    resistors = KIT / "models" / "cornerRES.lib"
+    assert osdi and models.is_file() and resistors.is_file(), f"the kit's MOS or resistor models are missing under {KIT}"
 
     (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi) + "set num_threads=1\n")
     body = deck.read_text().split("\n", 1)[1]
     (folder / "run.sp").write_text(
         f"* {deck.name} on the schematic cells, tt, {vdd:g} V, 27 C\n"
         f".lib {models} mos_tt\n"
+        f".lib {resistors} res_typ\n"
         ".temp 27\n"
         f".param vdd={vdd}\n"
         + "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in cells)

@@ -14,7 +14,8 @@ from rims.cells.phase_generator import PhaseGenerator
 from rims.cells.pump_branch import PumpBranch
 from rims.cells.pump_capacitor import PumpCapacitor
 from rims.cells.resistor_string import ResistorString
+from rims.cells.ring_vco import RingVco
 
 CELLS = {cell.name: cell for cell in (CtsNmos, CtsPmos, PumpCapacitor, GuardRing, MatchedPair, CurrentMirror,
                                       ResistorString, ClockRoute, ClockDriver, Decoupling, PhaseGenerator,
-                                      PumpBranch, ChargePump, Comparator)}
+                                      PumpBranch, ChargePump, Comparator, RingVco)}

@@ -2,10 +2,15 @@
 
 from __future__ import annotations
 
+import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 TERMINALS = {"x": None, "c": 2, "r": 2, "m": 4, "d": 2, "v": 2, "i": 2}
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18}
+VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?")
 
 
 class NetlistError(ValueError):
@@ -106,6 +111,20 @@ def parse(text: str) -> dict[str, Subcircuit]:
     if not found:
         raise NetlistError("no subcircuit found")
     return found
+
+
+def number(text: str) -> float:
+    """A value as Magic writes it, such as 0.17p, 1.68u or 9.886e-17.
+
+    SPICE would ignore letters after the scale, as in 95fF; they are refused
+    here so that a garbled value fails rather than reads as a number."""
+    match = VALUE.fullmatch(text.strip().lower())
+    if match is None:
+        raise NetlistError(f"{text!r} is not a number")
+    value = float(match[1]) * SCALES.get(match[2] or "", 1.0)
+    if not math.isfinite(value):
+        raise NetlistError(f"{text!r} is not a finite number")
+    return value
 
 
 def read(path: str | Path, name: str) -> Subcircuit:
