@@ -3,15 +3,13 @@ netlists written here, the agreement band, and the check itself on the extracted
 ring_vco against ngspice (run `make` first)."""
 
 import math
-import os
 import re
-import shutil
 import statistics
 import subprocess
 from pathlib import Path
 
 import pytest
-from schematic_bench import KIT
+from schematic_bench import KIT, run_bench
 
 from rims.checks.netlist import read
 from rims.checks.ring_delay import (EPSILON_0_F_PER_M, EPSROXO, MODELS, RingDelayError, agrees, hand_frequency,
@@ -196,37 +194,6 @@ def test_reader_fails_on_a_clk_that_never_rose(path):
 
 # The check on the extracted layout
 
-def run_extracted(folder: Path, deck: Path, netlist: Path, vdd: float = VDD_V) -> str:
-    """Runs the deck on an extracted netlist with the kit's tt models, as
-    schematic_bench.run_bench does for the committed cells, and returns what
-    ngspice printed."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on the PATH")
-    osdi = sorted(KIT.glob("osdi/*.osdi"))
-    mos, resistors = KIT / "models" / "cornerMOSlv.lib", KIT / "models" / "cornerRES.lib"
-    assert osdi and mos.is_file() and resistors.is_file(), f"the kit's MOS or resistor models are missing under {KIT}"
-
-    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi) + "set num_threads=1\n")
-    body = deck.read_text().split("\n", 1)[1]
-    (folder / "run.sp").write_text(
-        f"* {deck.name} on {netlist.name}, tt, {vdd:g} V, 27 C\n"
-        f".lib {mos} mos_tt\n"
-        f".lib {resistors} res_typ\n"
-        ".temp 27\n"
-        f".param vdd={vdd}\n"
-        f".include {netlist.resolve()}\n"
-        + body)
-    try:
-        result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=BENCH_TIMEOUT_S, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice ran longer than {BENCH_TIMEOUT_S} s on {deck.name}")
-    text = result.stdout + result.stderr
-    assert result.returncode == 0, text
-    return text
-
-
 @pytest.fixture(scope="module")
 def extracted():
     layout = ROOT / "build" / "gds" / "ring_vco.gds"
@@ -241,7 +208,8 @@ def extracted():
 
 @pytest.fixture(scope="module")
 def bench(extracted, tmp_path_factory):
-    return run_extracted(tmp_path_factory.mktemp("ring_delay"), CASES / "frequency.sp", extracted)
+    return run_bench(tmp_path_factory.mktemp("ring_delay"), CASES / "frequency.sp", (), VDD_V, (extracted,),
+                     BENCH_TIMEOUT_S)
 
 
 @pytest.mark.parametrize("path, nets", [

@@ -140,19 +140,6 @@ def fingers(name: str, gate: str, net: str, supply: str, count: int) -> str:
     return " ".join(words)
 
 
-def pairs(supply: str, devices: list[tuple[str, str, str]]) -> list[str]:
-    """Single-finger devices from supply to their nets, two to a segment about a shared supply strip."""
-    found = []
-    for index in range(0, len(devices), 2):
-        (name, gate, net), *rest = devices[index:index + 2]
-        row = f"{net} {name}:{gate} {supply}"
-        if rest:
-            other, other_gate, other_net = rest[0]
-            row += f" {other}:{other_gate} {other_net}"
-        found.append(row)
-    return found
-
-
 def core(p: RingVcoParameters) -> RingCore:
     return RingCore(stages(p.stages, p.sizes), output_buffer(p.stages, p.fast_nmos, p.fast_pmos))
 
