@@ -115,7 +115,7 @@ Devices
      - follower and mirror that close the loop
    * - MCOMPENSATION, MSETTLE
      - NMOS, PMOS
-     - 4 / 4; 4 / 8, 2 fingers
+     - 4 / 4; 8 / 8, 2 fingers
      - about 240 fF on the follower's gate and 1 pF on the mirror gate
    * - MSENSE, MSTART, MPULL, MPULLENABLE
      - both
@@ -123,7 +123,7 @@ Devices
      - start-up
    * - MSLOWDIVIDE, MSLOWDIODE
      - both
-     - 0.3 / 10 in series, 0.6 / 10; 0.3 / 1, 12 fingers
+     - 0.3 / 10 twice in series, 0.6 / 10; 3.6 / 1, 12 fingers
      - slow bias, 0.12 I into the diodes
    * - MBUFFER, MKEEP, MOUTPUT
      - both
