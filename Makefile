@@ -9,12 +9,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 
 CELLS := cts_nmos cts_pmos pump_capacitor guard_ring matched_pair current_mirror resistor_string clock_route \
-	clock_driver decoupling phase_generator pump_branch charge_pump comparator ring_vco
+	clock_driver decoupling phase_generator pump_branch charge_pump comparator ring_vco vclk_regulator
 SIZES := $(shell $(PYTHON) -m rims.build sizes)
 SOURCES := $(wildcard rims/*.py rims/*/*.py rims/views/*.tcl)
 
 # cells whose layouts carry guard rings, clock shields or isolated wells, for the layout query
-QUERIED := cts_nmos guard_ring resistor_string clock_route charge_pump comparator ring_vco
+QUERIED := cts_nmos guard_ring resistor_string clock_route charge_pump comparator ring_vco vclk_regulator
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -67,14 +67,25 @@ signoff: all
 
 check: test query signoff
 
-# The comparator's offset over more mismatch samples than sign-off takes, on
-# the extracted layout at the typical corner.
+# The comparator's offset and the clock rail regulator's set point over more
+# mismatch samples than sign-off takes, on the extracted layout at the typical
+# corner, and the regulator's set point over sign-off's own 40 samples.
 SAMPLES ?= 300
 montecarlo: all
-	rm -rf build/montecarlo
+	rm -rf build/montecarlo build/montecarlo_set build/montecarlo_set40
 	$(SIGNOFF) sim signoff/pumped_rail.toml offset --corner tt --samples $(SAMPLES) --out build/montecarlo > build/montecarlo.log 2>&1 \
 		|| { status=$$?; [ $$status -eq 1 ] || { cat build/montecarlo.log; exit $$status; }; }
 	$(PYTHON) -m rims.checks.montecarlo build/montecarlo/spec/offset vos_mv build/montecarlo_offset.md --samples $(SAMPLES)
+	$(SIGNOFF) sim signoff/pumped_rail.toml vclk_set --corner tt --samples 40 --out build/montecarlo_set40 \
+		> build/montecarlo_set40.log 2>&1 \
+		|| { status=$$?; [ $$status -eq 1 ] || { cat build/montecarlo_set40.log; exit $$status; }; }
+	$(PYTHON) -m rims.checks.montecarlo build/montecarlo_set40/spec/vclk_set set_error_mv build/montecarlo_set40.md \
+		--samples 40
+	$(SIGNOFF) sim signoff/pumped_rail.toml vclk_set --corner tt --samples $(SAMPLES) --out build/montecarlo_set \
+		> build/montecarlo_set.log 2>&1 \
+		|| { status=$$?; [ $$status -eq 1 ] || { cat build/montecarlo_set.log; exit $$status; }; }
+	$(PYTHON) -m rims.checks.montecarlo build/montecarlo_set/spec/vclk_set set_error_mv build/montecarlo_set.md \
+		--samples $(SAMPLES)
 
 clean:
 	rm -rf build

@@ -4,14 +4,13 @@ ring oscillator, from the tables that benches/vco.sp writes: python3 benches/vco
 from __future__ import annotations
 
 import argparse
-import bisect
 import os
 import statistics
 import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from rims.checks.waveform import WaveformError, crossings, pulses, read_table
+from rims.checks.waveform import WaveformError, crossings, mean_over, pulses, read_table
 
 Columns = dict[str, list[float]]
 
@@ -51,27 +50,6 @@ def clock_rises(wave: Columns, level: float, needed: int) -> tuple[float, list[f
     if len(found) < needed:
         raise WaveformError(f"CLK rises {len(found)} times after EN where {needed} are needed")
     return enable[0], found
-
-
-def value_at(time: list[float], values: list[float], moment: float) -> float:
-    """The value at moment, interpolated between the samples either side."""
-    index = bisect.bisect_left(time, moment)
-    if index == 0:
-        return values[0]
-    if index == len(time):
-        return values[-1]
-    t0, t1 = time[index - 1], time[index]
-    if t1 == t0:
-        return values[index]
-    return values[index - 1] + (values[index] - values[index - 1]) * (moment - t0) / (t1 - t0)
-
-
-def mean_over(time: list[float], values: list[float], start: float, end: float) -> float:
-    """The mean from start to end by the trapezoid rule, with both ends interpolated."""
-    inside = [(moment, value) for moment, value in zip(time, values) if start < moment < end]
-    points = [(start, value_at(time, values, start)), *inside, (end, value_at(time, values, end))]
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
-    return area / (end - start)
 
 
 def measure_fast(columns: Columns, vdd: float) -> dict[str, float]:

@@ -2,15 +2,14 @@ CI time
 =======
 
 This table gives how long each part of ``.ci/run`` took in one run on a clean
-clone of commit 0bc4be2, which adds the regulation comparator to the charge
-pump, on an 8-core machine. The step times come from the lines that
-``.ci/run`` prints at its end. Inside the check step, the test time is
-pytest's own and the sign-off times are the check lines of ``signoff run``,
+clone of commit 643fc58, which adds the ring oscillator, on an 8-core machine
+that was running other simulations beside it. The step times come from the
+lines that ``.ci/run`` prints at its end. Inside the check step, the test time
+is pytest's own and the sign-off times are the check lines of ``signoff run``,
 which count whole seconds. Processor time adds all cores, so it is the figure
-to hold against the plan's budget of 80 core-minutes for the sign-off benches
-and faults. The processor time of a single bench is estimated from the times
-of its run folders, since ngspice runs one thread a run, and that of the
-comparator's bench from a ``signoff sim`` of the same tree.
+to hold against the plan's budget of 100 core-minutes for every simulation of
+the sign-off. The processor time of a bench added since is that of a
+``signoff sim`` of it on the same tree.
 
 .. list-table::
    :header-rows: 1
@@ -19,47 +18,43 @@ comparator's bench from a ``signoff sim`` of the same tree.
      - Wall time
      - Processor time
    * - install (pip, with the tool and kit checks)
-     - 5.3 s
-     - 5.0 s
-   * - build (``make``, fourteen cells, four views each)
-     - 7.8 s
-     - 48.8 s
+     - 9.5 s
+     - 8.6 s
+   * - build (``make``, fifteen cells, four views each)
+     - 17.8 s
+     - 118 s
    * - check (``make check``, the tests, the layout query and the sign-off)
-     - 2151 s
-     - 6820 s
-   * - of which tests (580 and one expected failure, pytest's time)
-     - 47 s
+     - 3819 s
+     - 12,914 s
+   * - of which tests (712 and one expected failure, pytest's time)
+     - 131 s
      -
-   * - of which the layout query on six cells
-     - about 2 s
-     -
-   * - of which sign-off drc, lvs, pex, lef and rebuilt
-     - 40 s
+   * - of which sign-off lef, rebuilt, lvs, pex and drc
+     - 79 s
      -
    * - of which sign-off spec
-     - 697 s
+     - 1194 s
      -
-   * - of which open_loop, three corners of the rc-extracted pump at once
-     - about 680 s
-     - about 34 min
-   * - of which offset, three corners and 40 samples of the comparator
-     - under 30 s
-     - about 2 min
-   * - of which cts, phase_timing, off_backflow, pair_offset and mirror_ratio
-     - under 30 s
-     - not measured apart
    * - of which sign-off faults (two layout faults, two pump faults at three
        corners each)
-     - 1404 s
-     - about 68 min
+     - 2487 s
+     -
    * - whole run
-     - 2164 s
-     - 6875 s
+     - 3846 s
+     - 13,041 s
+   * - vco, three corners of the extracted ring oscillator, in the spec step
+     - about 120 s
+     - about 6 min
+   * - vclk, three corners of the extracted clock rail regulator, added since
+     - 41 s
+     - 113 s
+   * - vclk_set, 40 mismatch samples at tt, added since
+     - 9 s
+     - 44 s
 
-The sign-off benches and faults take about 105 core-minutes, over the plan's
-budget of 80. The pump's open-loop bench takes a third of them and its two
-faults, which run the same bench at every corner, nearly two thirds. The
-bench now runs for 3.2 us so that VBUS is read settled (doc/charge_pump.rst),
-against 2.4 us before, which added about a third to both. The open-loop bench
-and its faults are where the time can be won back, for instance with a fault
-run at one corner, since each pump fault is caught at every corner.
+The whole run took 64 minutes on 8 cores and 215 core-minutes, over both the
+60 minutes that CI allows and the plan's 100 core-minutes. The pump's open-loop
+bench and its two faults, which run it at every corner, take most of it; the
+plan's section Simulation budget and the open issue on the pump's sign-off
+simulation bring them down. The clock rail regulator's benches add about
+2.6 core-minutes.

@@ -17,6 +17,7 @@ from rims.cells.matched_pair import MatchedPair, MatchedPairParameters
 from rims.cells.pump_capacitor import PumpCapacitor, PumpCapacitorParameters
 from rims.cells.resistor_string import ResistorString, ResistorStringParameters
 from rims.cells.ring_vco import RingVco, RingVcoParameters
+from rims.cells.vclk_regulator import VclkRegulator, VclkRegulatorParameters
 from rims.params import Capacitor, Mosfet, Resistor
 
 
@@ -51,9 +52,16 @@ SIZES = {
         (0.800, 0.667, 0.533, 0.400, 0.299, 0.200, 0.107, 0.056), Resistor("rppd", 0.5, 5.0), units=375, rows=5)),
     "resistor_string_plain": (ResistorString, ResistorStringParameters((), Resistor("rppd", 0.5, 10.0), units=20,
                                                                        rows=2)),
+    "resistor_string_rhigh": (ResistorString, ResistorStringParameters(
+        (1 / 3, 1 / 4), Resistor("rhigh", 0.6, 20.0), units=108, rows=4)),
+    "resistor_string_floating": (ResistorString, ResistorStringParameters(
+        (), Resistor("rppd", 0.5, 10.0), units=13, rows=2, bottom="BOTTOM")),
     "ring_vco_five_stages": (RingVco, RingVcoParameters(stages=5, fast_nmos=_nmos(0.6, 0.15, 1),
                                                         fast_pmos=_pmos(1.2, 0.15, 1), slow_nmos=_nmos(0.4, 0.5, 1),
                                                         slow_pmos=_pmos(0.5, 0.5, 1), slow_ratio=8, resistor_units=40)),
+    "vclk_regulator_small": (VclkRegulator, VclkRegulatorParameters(k=0.98, feedback_units=34, leg_units=56,
+                                                                    network_pf=0.8, compensation_pf=30.0,
+                                                                    zero_units=3, lead_units=20, bias_units=8)),
 }
 
 

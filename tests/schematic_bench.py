@@ -23,7 +23,9 @@ def run_bench(folder: Path, deck: Path, cells: tuple[str, ...], vdd: float = 1.2
     osdi = sorted(KIT.glob("osdi/*.osdi"))
     models = KIT / "models" / "cornerMOSlv.lib"
     resistors = KIT / "models" / "cornerRES.lib"
-    assert osdi and models.is_file() and resistors.is_file(), f"the kit's MOS or resistor models are missing under {KIT}"
+    capacitors = KIT / "models" / "cornerCAP.lib"
+    assert osdi and all(path.is_file() for path in (models, resistors, capacitors)), \
+        f"the kit's MOS, resistor or capacitor models are missing under {KIT}"
 
     (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi) + "set num_threads=1\n")
     body = deck.read_text().split("\n", 1)[1]
@@ -31,6 +33,7 @@ def run_bench(folder: Path, deck: Path, cells: tuple[str, ...], vdd: float = 1.2
         f"* {deck.name} on {', '.join([*cells, *(path.name for path in netlists)])}, tt, {vdd:g} V, 27 C\n"
         f".lib {models} mos_tt\n"
         f".lib {resistors} res_typ\n"
+        f".lib {capacitors} cap_typ\n"
         ".temp 27\n"
         f".param vdd={vdd}\n"
         + "".join(f".include {ROOT / 'cells' / name}.spice\n" for name in cells)

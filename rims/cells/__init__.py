@@ -15,7 +15,9 @@ from rims.cells.pump_branch import PumpBranch
 from rims.cells.pump_capacitor import PumpCapacitor
 from rims.cells.resistor_string import ResistorString
 from rims.cells.ring_vco import RingVco
+from rims.cells.vclk_regulator import VclkRegulator
 
 CELLS = {cell.name: cell for cell in (CtsNmos, CtsPmos, PumpCapacitor, GuardRing, MatchedPair, CurrentMirror,
                                       ResistorString, ClockRoute, ClockDriver, Decoupling, PhaseGenerator,
-                                      PumpBranch, ChargePump, Comparator, RingVco)}
+                                      PumpBranch, ChargePump, Comparator, RingVco,
+                                      VclkRegulator)}

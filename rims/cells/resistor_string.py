@@ -1,6 +1,7 @@
 """Resistor string: the rppd divider on VBUS that the regulation loop and the
 supply monitor share, built of equal unit segments so that its tap ratios
-depend on matching and not on absolute sheet resistance."""
+depend on matching and not on absolute sheet resistance. The clock rail
+regulator draws its rhigh networks and series resistors with it too."""
 
 from __future__ import annotations
 
@@ -16,13 +17,17 @@ RATIO_TOLERANCE = 0.005
 MAX_TAPS = 8
 UNITS = (2, 2000)
 ROWS = (1, 20)
+BOTTOMS = ("VSS", "BOTTOM")
 
-# rppd model of the kit: drawn width grows by 0.006 um, and each contacted end adds 35 ohm um over the width
-WIDTH_GROWTH_UM = 0.006
-END_OHM_UM = 35.0
+# The kit's subcircuits widen each strip by the growth before the sheet sees it, and each contacted
+# end adds the end resistance in ohm um over the drawn width. For rhigh the model card's xw takes
+# 0.04 um off once more, so its growth counts both.
+WIDTH_GROWTH_UM = {"rppd": 0.006, "rhigh": -0.08}
+END_OHM_UM = {"rppd": 35.0, "rhigh": 80.0}
 
-# strips this close share their pSD and EXTBlock, which leave notches under 0.31 um further apart
-STRIP_SPACE_UM = 0.36
+# Strips this close share their implants and EXTBlock, which leave notches under 0.31 um further
+# apart. The nSD and pSD of rhigh lie where the pSD of rppd does, so both take the same space.
+STRIP_SPACE_UM = {"rppd": 0.36, "rhigh": 0.36}
 CHANNEL_UM = 0.8
 RING_MARGIN_UM = 1.0
 RING_UM = 0.78
@@ -32,6 +37,12 @@ PIN_UM = 0.8
 
 def _default_unit() -> Resistor:
     return Resistor("rppd", width=1.0, length=10.0)
+
+
+def segment_ohm(model: str, width: float, length: float) -> float:
+    """One rppd or rhigh segment after the kit's model, width and length in um: sheet over the
+    effective width, and two contacted ends."""
+    return Resistor.SHEET_OHM[model] * length / (width + WIDTH_GROWTH_UM[model]) + 2 * END_OHM_UM[model] / width
 
 
 def _refuse(message: str) -> None:
@@ -112,6 +123,11 @@ class ResistorStringParameters:
     realised as a whole count of unit segments below the tap. A string
     without taps is a plain resistor from TOP to VSS.
 
+    The unit is an rppd or an rhigh segment. The bottom end of the string
+    goes to VSS, or with bottom set to BOTTOM to a pin of its own, so that
+    the string can sit between two signal nets. Bulk, dummies and the
+    substrate ring stay on VSS either way.
+
     The default count is 375 units of 1 um by 10 um, about 1 MOhm in all.
     Fewer units would do for the 0.5% rounding limit, the fewest being 214,
     but then the regulation tap lands 0.47% high, which is 14 mV at a 3.0 V
@@ -123,6 +139,7 @@ class ResistorStringParameters:
     unit: Resistor = field(default_factory=_default_unit)
     units: int = 375
     rows: int = 5
+    bottom: str = "VSS"
 
     def __post_init__(self) -> None:
         if not isinstance(self.ratios, tuple) or not len(self.ratios) <= MAX_TAPS:
@@ -133,10 +150,12 @@ class ResistorStringParameters:
         for upper, lower in zip(self.ratios, self.ratios[1:]):
             if not upper > lower:
                 _refuse(f"tap ratios must fall strictly from TAP1 on, got {upper:g} before {lower:g}")
-        if not isinstance(self.unit, Resistor) or self.unit.model != "rppd":
-            _refuse(f"unit must be an rppd Resistor, got {self.unit!r}")
+        if not isinstance(self.unit, Resistor) or self.unit.model not in STRIP_SPACE_UM:
+            _refuse(f"unit must be an rppd or rhigh Resistor, got {self.unit!r}")
         _whole("units", self.units, *UNITS)
         _whole("rows", self.rows, ROWS[0], min(ROWS[1], self.units))
+        if not isinstance(self.bottom, str) or self.bottom not in BOTTOMS:
+            _refuse(f"bottom must be one of {', '.join(BOTTOMS)}, got {self.bottom!r}")
 
         # taps on boundaries
         for ratio, below in zip(self.ratios, self.tap_units):
@@ -144,7 +163,7 @@ class ResistorStringParameters:
             if error > RATIO_TOLERANCE:
                 fewest = fewest_units(self.ratios)
                 hint = f"; {fewest} units would do" if fewest else ""
-                _refuse(f"ratio {ratio:g} lands {below} of {self.units} units from VSS, "
+                _refuse(f"ratio {ratio:g} lands {below} of {self.units} units from {self.bottom}, "
                         f"{error:.3%} off, over {RATIO_TOLERANCE:.3%}{hint}")
         if len(set(self.tap_units)) != len(self.tap_units):
             _refuse(f"two taps fall on one segment boundary of {self.units} units: {self.tap_units}")
@@ -157,7 +176,7 @@ class ResistorStringParameters:
 
     @property
     def tap_units(self) -> tuple[int, ...]:
-        """Unit segments between VSS and each tap."""
+        """Unit segments between the bottom end and each tap."""
         return tuple(round(ratio * self.units) for ratio in self.ratios)
 
     @property
@@ -166,10 +185,8 @@ class ResistorStringParameters:
 
     @property
     def unit_ohm(self) -> float:
-        """One segment after the kit's rppd model: sheet over the grown width, and two contacted ends."""
-        width, length = self.unit.width, self.unit.length
-        sheet = Resistor.SHEET_OHM["rppd"]
-        return sheet * length / (width + WIDTH_GROWTH_UM) + 2 * END_OHM_UM / width
+        """One segment after the kit's model: sheet over the effective width, and two contacted ends."""
+        return segment_ohm(self.unit.model, self.unit.width, self.unit.length)
 
     @property
     def total_ohm(self) -> float:
@@ -188,7 +205,9 @@ class ResistorStringParameters:
 
         A tap inside a row leaves through the gap that its link spans, down
         or up. Where two taps share a gap, the lower one leaves down and the
-        upper one up. A tap at a row turn leaves sideways.
+        upper one up. A tap at a row turn leaves sideways. A free bottom
+        leaves down from the first segment, so no tap may leave down through
+        the gap beside it.
         """
         plan = self.serpentine
         exits: dict[int, str] = {}
@@ -210,12 +229,17 @@ class ResistorStringParameters:
                 exits[index] = "down" if row < self.rows / 2 else "up"
             else:
                 exits[taps[0][1]], exits[taps[1][1]] = "down", "up"
+            if self.bottom != "VSS" and column == plan.place(0)[1]:
+                for _, index in taps:
+                    if exits[index] == "down":
+                        _refuse(f"TAP{index + 1} would leave down beside the {self.bottom} wire; change rows or units")
         return tuple(exits[index] for index in range(len(self.tap_units)))
 
 
 class ResistorString(Cell):
-    """TOP is the rail, VSS the bottom of the string, the bulk of every
-    segment and the substrate ring. Dummy strips have both ends on VSS."""
+    """TOP is the rail, and VSS the bulk of every segment and the substrate
+    ring. The bottom of the string is VSS or the pin BOTTOM. Dummy strips
+    have both ends on VSS."""
 
     name = "resistor_string"
     pins = (Pin("TOP"), Pin("TAP1", "out"), Pin("TAP2", "out"), Pin("TAP3", "out"), Pin("TAP4", "out"), Pin("VSS"))
@@ -224,13 +248,14 @@ class ResistorString(Cell):
     def __init__(self, parameters: ResistorStringParameters | None = None, name: str | None = None):
         super().__init__(parameters, name)
         taps = tuple(Pin(f"TAP{index + 1}", "out") for index in range(len(self.parameters.ratios)))
-        self.pins = (Pin("TOP"), *taps, Pin("VSS"))
+        bottom = (Pin(self.parameters.bottom),) if self.parameters.bottom != "VSS" else ()
+        self.pins = (Pin("TOP"), *taps, *bottom, Pin("VSS"))
 
     def boundary_nets(self) -> list[str]:
-        """The net at each segment boundary, from VSS (0) to TOP (units)."""
+        """The net at each segment boundary, from the bottom end (0) to TOP (units)."""
         p = self.parameters
         nets = [f"n{boundary}" for boundary in range(p.units + 1)]
-        nets[0], nets[-1] = "VSS", "TOP"
+        nets[0], nets[-1] = p.bottom, "TOP"
         for index, boundary in enumerate(p.tap_units):
             nets[boundary] = f"TAP{index + 1}"
         return nets
@@ -253,14 +278,14 @@ class ResistorString(Cell):
 
         p = self.parameters
         plan = p.serpentine
-        width, length = p.unit.width, p.unit.length
-        pitch = snap(width + STRIP_SPACE_UM)
+        model, width, length = p.unit.model, p.unit.width, p.unit.length
+        pitch = snap(width + STRIP_SPACE_UM[model])
 
         # strips
-        first = canvas.place("rppd", 0.0, 0.0, w=width, l=length, b=0, ps=0.18)
+        first = canvas.place(model, 0.0, 0.0, w=width, l=length, b=0, ps=0.18)
         heads = first.boxes("Metal1")
         if len(heads) != 2:
-            raise RuntimeError(f"the rppd PCell drew {len(heads)} Metal1 heads, expected 2")
+            raise RuntimeError(f"the {model} PCell drew {len(heads)} Metal1 heads, expected 2")
         bottom_head, top_head = sorted(heads, key=lambda box: box.bottom)
         row_pitch = snap(top_head.top - bottom_head.bottom + CHANNEL_UM)
 
@@ -275,7 +300,7 @@ class ResistorString(Cell):
         for row in range(plan.rows):
             for column in range(plan.columns + 2):
                 if (row, column) != (0, 0):
-                    canvas.place("rppd", *origin(row, column), w=width, l=length, b=0, ps=0.18)
+                    canvas.place(model, *origin(row, column), w=width, l=length, b=0, ps=0.18)
 
         # substrate ring
         last_row = plan.rows - 1
@@ -313,11 +338,18 @@ class ResistorString(Cell):
         # bottom of the string to the ring
         row, column = plan.place(0)
         start = head(row, column, False)
-        canvas.rect("Metal1", Box(start.left, ring.bottom + RING_UM / 2, start.right, start.top))
+        if p.bottom == "VSS":
+            canvas.rect("Metal1", Box(start.left, ring.bottom + RING_UM / 2, start.right, start.top))
 
         # pins
         outside = ring.grown(0.2)
         reach = ring.grown(0.2 + PIN_UM)
+        if p.bottom != "VSS":
+            x, y = start.centre
+            self._via(canvas, x, y)
+            canvas.rect("Metal2", Box(x - WIRE_UM / 2, outside.bottom, x + WIRE_UM / 2, y + WIRE_UM / 2))
+            canvas.pin(p.bottom, "Metal2", Box(x - WIRE_UM / 2, reach.bottom, x + WIRE_UM / 2, outside.bottom))
+
         row, column = plan.place(p.units - 1)
         end = head(row, column, plan.enters_at_bottom(p.units - 1))
         x, y = end.centre

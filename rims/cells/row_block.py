@@ -77,18 +77,31 @@ def stack(canvas, parts: list[tuple[Cell, str, dict[str, str]]], gaps: dict[str,
     return placed
 
 
-def route(canvas, block: Cell, placed: list, straps: tuple[str, ...]) -> None:
+def content_box(placed: list):
+    from rims.views.gds import Box
+
+    return Box(min(i.bbox().left for i, _ in placed), min(i.bbox().bottom for i, _ in placed),
+               max(i.bbox().right for i, _ in placed), max(i.bbox().top for i, _ in placed))
+
+
+def strap_positions(placed: list, straps: tuple[str, ...]) -> dict[str, float]:
+    """The x of each strap, left to right in the channel right of the parts."""
+    first = content_box(placed).right + STRAP_GAP_UM
+    return {net: first + index * STRAP_PITCH_UM for index, net in enumerate(straps)}
+
+
+def route(canvas, block: Cell, placed: list, straps: tuple[str, ...],
+          joins: dict[str, list[float]] | None = None) -> None:
     """Runs every pin of the placed parts right to its strap, closes a guard
     ring around parts and straps, and brings the block's pins out above the
-    ring on their straps."""
+    ring on their straps. joins gives heights at which the block itself
+    lands wires on a strap, which the strap must reach."""
     from rims.views.gds import Box
     from rims.views.routing import via_stack
 
-    content = Box(min(i.bbox().left for i, _ in placed), min(i.bbox().bottom for i, _ in placed),
-                  max(i.bbox().right for i, _ in placed), max(i.bbox().top for i, _ in placed))
-    first = content.right + STRAP_GAP_UM
-    strap_x = {net: first + index * STRAP_PITCH_UM for index, net in enumerate(straps)}
-    reach: dict[str, list[float]] = {net: [] for net in straps}
+    content = content_box(placed)
+    strap_x = strap_positions(placed, straps)
+    reach: dict[str, list[float]] = {net: list((joins or {}).get(net, [])) for net in straps}
 
     # bars and taps out to their straps; a net with one bar alone needs none
     shapes_of: dict[str, int] = {}
@@ -131,7 +144,7 @@ def route(canvas, block: Cell, placed: list, straps: tuple[str, ...]) -> None:
         reach[net].append(y)
 
     # straps, with the pins above the ring
-    top = ring.bbox().top + PIN_UM
+    top = max([ring.bbox().top, *(y + STRAP_UM for ys in (joins or {}).values() for y in ys)]) + PIN_UM
     for net, x in strap_x.items():
         if not reach[net]:
             raise RuntimeError(f"{block.name}: nothing reaches the strap of {net}")

@@ -3,6 +3,7 @@ the benches' post scripts."""
 
 from __future__ import annotations
 
+import bisect
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,8 +25,9 @@ class Pulse:
         return self.end - self.start
 
 
-def read_table(path: Path) -> dict[str, list[float]]:
-    """Columns of a wrdata table by lower-case name, the scale under "time", in ns for time."""
+def read_table(path: Path, scale: str = "time") -> dict[str, list[float]]:
+    """Columns of a wrdata table by lower-case name, with the scale given, which must
+    rise; a time scale is given in ns."""
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
@@ -46,12 +48,13 @@ def read_table(path: Path) -> dict[str, list[float]]:
             raise WaveformError(f"{path}: line {number} is not finite")
         for name, value in zip(header, values):
             columns[name].append(value)
-    if "time" not in columns:
-        raise WaveformError(f"{path}: no time column")
-    columns["time"] = [value * 1e9 for value in columns["time"]]
-    times = columns["time"]
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise WaveformError(f"{path}: time runs backwards")
+    if scale not in columns:
+        raise WaveformError(f"{path}: no {scale} column")
+    if scale == "time":
+        columns["time"] = [value * 1e9 for value in columns["time"]]
+    steps = columns[scale]
+    if any(later < earlier for earlier, later in zip(steps, steps[1:])):
+        raise WaveformError(f"{path}: {scale} runs backwards")
     return columns
 
 
@@ -80,3 +83,25 @@ def pulses(time: list[float], values: list[float], level: float, high: bool) -> 
             found.append(Pulse(start, moment))
             start = None
     return found
+
+
+def value_at(time: list[float], values: list[float], moment: float) -> float:
+    """The value at moment, interpolated between the samples either side."""
+    index = bisect.bisect_left(time, moment)
+    if index == 0:
+        return values[0]
+    if index == len(time):
+        return values[-1]
+    t0, t1 = time[index - 1], time[index]
+    if t1 == t0:
+        return values[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (moment - t0) / (t1 - t0)
+
+
+def mean_over(time: list[float], values: list[float], start: float, end: float) -> float:
+    """The mean from start to end by the trapezoid rule, with both ends interpolated."""
+    first, last = bisect.bisect_right(time, start), bisect.bisect_left(time, end)
+    inside = list(zip(time[first:last], values[first:last]))
+    points = [(start, value_at(time, values, start)), *inside, (end, value_at(time, values, end))]
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (end - start)

@@ -30,7 +30,7 @@ from the one just built.
 | guard_ring | p+ ring to VSS inside an n-well ring to VDD, around an empty box | VDD, VSS |
 | matched_pair | two equal MOS devices about a common centroid, dummies at both ends | D1, D2, G1, G2, S, B |
 | current_mirror | diode-connected reference and an output of a whole ratio, about a common centroid | IN, OUT, S, B |
-| resistor_string | rppd divider of equal unit segments in a serpentine array, dummies at the row ends, inside a substrate ring; without taps a plain resistor | TOP, TAP1 to TAPn, VSS |
+| resistor_string | rppd or rhigh divider of equal unit segments in a serpentine array, dummies at the row ends, inside a substrate ring; without taps a plain resistor, and with a free bottom a resistor between two signal nets | TOP, TAP1 to TAPn, BOTTOM (free bottom only), VSS |
 | clock_route | straight clock wire between two VSS shield wires, over a VSS plane on the metal below | CK, VSS |
 | clock_driver | tapered inverter chain whose last stage runs from VCLK | IN, OUT, VDD, VCLK, VSS |
 | decoupling | thin-oxide NMOS capacitors from VDD to VSS, 60 pF | VDD, VSS |
@@ -39,6 +39,7 @@ from the one just built.
 | charge_pump | two branches, the phase generator and VDD decoupling | VDD, VSS, VCLK, CLK, EN, VBUS |
 | comparator | source-coupled pair with positive feedback, output stage and enable, inside a guard ring | INP, INN, EN, IBIAS, OUT, VDD, VSS |
 | ring_vco | three-stage ring of fast and slow current-starved inverters selected by SEL, threshold-referenced bias, inside a guard ring | EN, SEL, CLK, VDD, VSS |
+| vclk_regulator | clock rail VCLK at (VBUS + VDD) / (4 k) from an rhigh network, error amplifier, PMOS pass device and a sink, inside a guard ring | VBUS, VDD, VSS, EN, VCLK |
 
 ## Tools
 
@@ -63,8 +64,10 @@ make            # builds every view of every cell under build/
 make check      # runs the tests, the layout query and the whole sign-off
 ```
 
-`make montecarlo SAMPLES=300` runs the comparator's offset bench with more
-mismatch samples and writes a summary to build/montecarlo_offset.md.
+`make montecarlo SAMPLES=300` runs the comparator's offset bench and the clock
+rail regulator's set-point bench with more mismatch samples, and the set-point
+bench with sign-off's 40, and writes summaries to build/montecarlo_offset.md,
+build/montecarlo_set.md and build/montecarlo_set40.md.
 
 ## Documents
 
@@ -74,5 +77,6 @@ mismatch samples and writes a summary to build/montecarlo_offset.md.
 | doc/charge_pump.rst | the charge pump, its clocks and drivers, and its open-loop figures |
 | doc/comparator.rst | the regulation comparator, its offset, hysteresis and delay |
 | doc/ring_vco.rst | the ring oscillator, its bias, its fast and slow frequencies and its pulses while SEL toggles |
+| doc/vclk_regulator.rst | the clock rail regulator, its loop and sink, and its tracking, fall, droop and phase margin |
 | doc/design_review.rst | findings against the plan and the test or run that covers each |
 | doc/ci_time.rst | how long each part of continuous integration takes |
