@@ -47,7 +47,7 @@ MOS device sees more than VDD.
 
 The error amplifier is an NMOS pair with PMOS diode loads, mirrored to a
 full-swing output VG that drives a 60 um by 0.13 um PMOS pass device from VDD.
-VG carries 37.5 pF of MIM through 21 kOhm, which puts a zero below the loop's
+VG carries 34 pF of MIM through 21 kOhm, which puts a zero below the loop's
 unity-gain frequency. The pass device's transconductance spans about 30 times
 between 6 uA at VBUS = 3.0 V, where it sits in triode, and 1 mA at low VBUS,
 where it is saturated, so the zero has to sit low and the capacitor is large.
@@ -119,7 +119,7 @@ Devices
      - feedback string, zero resistor, VX to VG
    * - CBUS, CVDD, CS, CST, CTV, CC
      - cap_cmim
-     - 1.08, 1, 1.25, 3 and 0.8 pF; 6 units of 6.25 pF
+     - 1.08, 1, 1.25, 3 and 0.8 pF; 6 units of 5.67 pF
      - network divider and compensation
 
 Layout
@@ -129,8 +129,9 @@ The device rows and the resistor strings stand in a column inside one guard
 ring, p+ to VSS and n-well to VDD, with a channel of Metal4 straps on the right,
 one a net, as the comparator and the ring oscillator are drawn. The MIM
 capacitors stand over the rows and over the guard ring's left side, each plate
-wired to its strap on Metal5 or TopMetal1. The cell is 73,600 um2, of which the
-compensation capacitor takes about 25,000 um2. It passes DRC, LVS, PEX, LEF
+wired to its strap on Metal5 or TopMetal1. The compensation capacitor takes
+about 22,600 um2. At 37.5 pF it took the library's MIM over the kit's
+recommended 174,800 um2 a chip (MIM.gR), so it was cut to 34 pF. It passes DRC, LVS, PEX, LEF
 and rebuilt, and the layout query finds its guard ring and the substrate rings
 of its strings.
 
@@ -185,7 +186,7 @@ on the tree of this document's commit, which CI's sign-off runs again.
    * - fall_mv
      - 41.3
      - 60.1
-     - 37.0
+     - 36.9
      - at most 30, missed
    * - droop_mv, 32 pC at VBUS = 1.2 V
      - 103
@@ -193,9 +194,9 @@ on the tree of this document's commit, which CI's sign-off runs again.
      - 97
      -
    * - phase_margin_deg, 6 uA and 1 mA
-     - 56 and 127
-     - 60 and 104
-     - 61 and 111
+     - 54 and 126
+     - 58 and 103
+     - 59 and 110
      - at least 45
    * - vbus_ua, VBUS = 3.6 V
      - 0.57

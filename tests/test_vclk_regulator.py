@@ -145,7 +145,7 @@ def test_named_devices_have_their_sizes(circuit):
     assert len(compensation) == 6
     assert {(element.model, element.nets) for element in compensation} == {("cap_cmim", ("Z", "VSS"))}
     total = sum(Capacitor(size(element, "w"), size(element, "l")).capacitance_pf for element in compensation)
-    assert total == pytest.approx(37.5, rel=0.01)
+    assert total == pytest.approx(34.0, rel=0.01)
 
 
 # Current from VBUS

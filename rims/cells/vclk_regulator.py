@@ -81,7 +81,7 @@ class VclkRegulatorParameters:
     mirror_pmos: Mosfet = field(default_factory=lambda: _pmos(2.0, 4.0))
     mirror_nmos: Mosfet = field(default_factory=lambda: _nmos(1.0, 8.0))
     bias_units: int = 6
-    compensation_pf: float = 37.5
+    compensation_pf: float = 34.0
     zero_units: int = 2
     lead_units: int = 28
     series_unit: Resistor = field(default_factory=lambda: Resistor("rppd", 0.5, 20.0))
