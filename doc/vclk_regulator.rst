@@ -31,19 +31,20 @@ the capacitance the loop is compensated for.
 Circuit
 -------
 
-The set point comes from a network of equal rhigh units, 40 from VBUS to S, 40
-from the VDD leg to S and 20 from S to VSS, which puts S at (VBUS + VDD) / 4,
+The set point comes from a network of equal rhigh units, 88 from VBUS to S, 88
+from the VDD leg to S and 44 from S to VSS, which puts S at (VBUS + VDD) / 4,
 1.2 V at VBUS = 3.6 V. The lower string is tapped at three quarters of S, and
 the amplifier compares that tap T with F, 8 of 11 rppd units of a feedback
 string on VCLK. VCLK then settles at T / F = (VBUS + VDD) / (4 x 0.9697). The
 tap keeps the amplifier's inputs at 0.79 V or below at VBUS = 3.0 V. MIM
-capacitors of the same ratios lie across the network (1.08 pF from VBUS, 1 pF
+capacitors of the same ratios lie across the network (1.25 pF from VBUS, 1 pF
 from VDD, 1.25 pF to VSS at S, 3 pF from S to T and 0.8 pF from T to VSS), so
 that S and T follow a VBUS that moves several volts per microsecond. CBUS is
-8% above the ratio, which makes up for the capacitance that the strings and
-wires add to S. Without it S lagged its ideal level by 20 mV at the end of the
-fall below. Only the rhigh string and the top plate of CBUS touch VBUS, so no
-MOS device sees more than VDD.
+25% above the ratio, which makes up for the capacitance that the strings add
+to S. In schematic runs of the fall below, CBUS at 1.1, 1.15, 1.2, 1.25, 1.3
+and 1.4 times the ratio gave a largest error over the three corners of 64, 52,
+40, 36, 47 and 68 mV. Only the rhigh string and the top plate of CBUS touch
+VBUS, so no MOS device sees more than VDD.
 
 The error amplifier is an NMOS pair with PMOS diode loads, mirrored to a
 full-swing output VG that drives a 60 um by 0.13 um PMOS pass device from VDD.
@@ -63,7 +64,7 @@ replica carries 4 uA or more and the sink is off. When VCLK stands above its
 set point with no load, VX rises, the replica turns off and the sink draws up
 to 200 uA, which lets VCLK follow VBUS down at disable.
 
-The bias is a 630 kOhm rhigh resistor from the switched VDD into an NMOS
+The bias is a 630 kOhm rhigh resistor of narrower units from the switched VDD into an NMOS
 diode, about 1.4 uA at tt. With 6 uA of load the regulator draws 33 uA from
 VDD at tt, 10 uA of it in the feedback string.
 
@@ -79,11 +80,11 @@ Devices
      - Role
    * - MIN1, MIN2
      - NMOS
-     - 4 / 2, 2 each, ABBA
+     - 8 / 2, 2 each, ABBA
      - error amplifier's input pair, T and F
    * - MP1, MP2, MP1M, MP2M, MP2X
      - PMOS
-     - 2 / 4
+     - 4 / 4
      - diode loads and their mirrors to VG and VX
    * - MN3, MN3M, MN3X
      - NMOS
@@ -99,7 +100,7 @@ Devices
      - pass device from VDD
    * - MREP, MCAP, MPBD, MREF
      - PMOS
-     - 2.5 / 0.13, 4 fingers; 2 / 4, 6 fingers; 2 / 4; 1.6 / 4
+     - 2.5 / 0.13, 4 fingers; 4 / 4, 6 fingers; 4 / 4; 3.2 / 4
      - replica of the pass device, its cap, the PMOS bias and the reference
    * - MD1, MD1M, MD2, MSINK
      - NMOS
@@ -111,15 +112,15 @@ Devices
      - enable inverter, VDD leg and bias switches, off states
    * - RNET, RLEG, RBIAS
      - rhigh
-     - 0.6 / 40; 60, 40 and 6 units
+     - 1.2 / 40, 132 and 88 units; 0.6 / 40, 6 units
      - network from VBUS with S and T, VDD leg, bias resistor
    * - RFB, RZERO, RLEAD
      - rppd
-     - 0.5 / 18.9, 11 units; 0.5 / 20, 2 and 28 units
+     - 2 / 75.6, 11 units; 0.5 / 20, 2 and 28 units
      - feedback string, zero resistor, VX to VG
    * - CBUS, CVDD, CS, CST, CTV, CC
      - cap_cmim
-     - 1.08, 1, 1.25, 3 and 0.8 pF; 6 units of 5.67 pF
+     - 1.25, 1, 1.25, 3 and 0.8 pF; 6 units of 5.67 pF
      - network divider and compensation
 
 Layout
@@ -129,8 +130,9 @@ The device rows and the resistor strings stand in a column inside one guard
 ring, p+ to VSS and n-well to VDD, with a channel of Metal4 straps on the right,
 one a net, as the comparator and the ring oscillator are drawn. The MIM
 capacitors stand over the rows and over the guard ring's left side, each plate
-wired to its strap on Metal5 or TopMetal1. The compensation capacitor takes
-about 22,600 um2. At 37.5 pF it took the library's MIM over the kit's
+wired to its strap on Metal5 or TopMetal1. The cell is 154.5 um by 561.9 um,
+86,833 um2, and the network's strings take the largest share of the column.
+The compensation capacitor takes about 22,600 um2. At 37.5 pF it took the library's MIM over the kit's
 recommended 174,800 um2 a chip (MIM.gR), so it was cut to 34 pF. It passes DRC, LVS, PEX, LEF
 and rebuilt, and the layout query finds its guard ring and the substrate rings
 of its strings.
@@ -169,24 +171,24 @@ on the tree of this document's commit, which CI's sign-off runs again.
      - fast
      - Limit
    * - track_mv
-     - 3.8
-     - 8.7
-     - 3.7
+     - 3.1
+     - 3.5
+     - 3.0
      - at most 10
    * - of which at 25 / 18 / 0.15 MHz
-     - 1.2 / 1.5 / 3.8
-     - 2.2 / 0.9 / 8.7
-     - 1.6 / 1.9 / 3.7
+     - 0.8 / 1.2 / 3.1
+     - 1.3 / 0.6 / 3.5
+     - 1.3 / 1.5 / 3.0
      -
    * - dropout_v
-     - 3.32
-     - 3.19
+     - 3.33
+     - 3.23
      - 3.38
      - at least 3.0
    * - fall_mv
-     - 41.3
-     - 60.1
-     - 36.9
+     - 47.5
+     - 53.7
+     - 51.5
      - at most 30, missed
    * - droop_mv, 32 pC at VBUS = 1.2 V
      - 103
@@ -194,39 +196,91 @@ on the tree of this document's commit, which CI's sign-off runs again.
      - 97
      -
    * - phase_margin_deg, 6 uA and 1 mA
-     - 54 and 126
-     - 58 and 103
-     - 59 and 110
+     - 55 and 134
+     - 60 and 114
+     - 58 and 89
      - at least 45
    * - vbus_ua, VBUS = 3.6 V
-     - 0.57
-     - 0.58
-     - 0.66
+     - 0.56
+     - 0.56
+     - 0.64
      - at most 1
    * - VDD and VBUS current with EN low, VBUS = 3.0 V
-     - 7 nA, 477 nA
-     - 84 nA, 480 nA
-     - 2 nA, 546 nA
+     - 7 nA, 467 nA
+     - 85 nA, 470 nA
+     - 2 nA, 535 nA
      -
 
-Over 40 samples at tt the set-point error at VBUS = 3.0 V has a mean of 0.66 mV
-and a sigma of 2.43 mV, so the row set_error_mv reads 7.9 mV against 10 at the
-mean plus 3 sigma. The light load sets the largest tracking error at the slow
-corner, where the amplifier's output sits near the top of its range at 125 C
-and its gain falls.
+Over 40 samples at tt the set-point error at VBUS = 3.0 V spans -4.24 mV to
+3.87 mV with a sigma of 1.86 mV, so the row set_error_mv reads 5.65 mV against
+10 at 3 sigma about the mean.
 
-With EN low the network's VBUS leg still draws VBUS / 6.3 MOhm, as the rail's
+With EN low the network's VBUS leg still draws VBUS / 6.4 MOhm, as the rail's
 resistor string does, since a switch in it would see VBUS.
+
+Set-point error
+---------------
+
+The amplifier compares T with F, so its input offset reaches the set point
+multiplied by 1 / 0.75, and the network and the feedback string add their
+ratio errors. The first cell, with rhigh units of 0.6 um by 40 um, rppd units
+of 0.5 um by 18.9 um, a pair of 4 / 2 and loads of 2 / 4, read 11.7 mV in
+CI's sign-off of commit 615d154, a sigma of 3.86 mV. We then ran the set-point
+bench on the schematic over 60 seeds with the kit's mismatch left on in one
+group of devices at a time (mm_ok = 0 on the others). These runs were made by
+hand and are not part of the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma, first cell (mV)
+     - Sigma, this cell (mV)
+   * - RNET, the network's tapped string
+     - 2.19
+     - 0.93
+   * - RLEG
+     - 0.08
+     - 0.04
+   * - RFB
+     - 1.27
+     - 0.25
+   * - MIN1, MIN2
+     - 1.51
+     - 1.07
+   * - MP1, MP1M
+     - 0.54
+     - 0.41
+   * - MP2, MP2M, MP2X
+     - 0.46
+     - 0.36
+   * - MN3, MN3M, MN3X
+     - 0.91
+     - 0.72
+   * - all devices
+     - 3.00
+     - 1.76
+
+The kit's rhigh mismatch is 5% for a square micrometre against 1.5% for
+rppd, so the rhigh network needed four times the area of a unit, while the
+rppd feedback string took sixteen times at no cost in loop behaviour. A
+larger pair alone raised the tracking error at the slow corner to 18 mV, since
+at VBUS = 3.0 V and 125 C the pair's drains sat only 60 mV above the tail.
+Loads of 4 / 4 lower the diodes' source-gate voltage, which brought that error
+to 3.8 mV and lets the pair be 8 / 2. The cell as drawn reads a sigma of
+1.96 mV on the schematic and 1.86 mV after extraction over sign-off's 40
+samples.
 
 Hand checks
 -----------
 
 ``tests/test_vclk_hand.py`` works out the set point from the resistors of the
 extracted netlist by nodal analysis (``rims/checks/vclk_hand.py``) and compares
-it with ngspice at tt. It reads 1.0828 V against 1.0863 V simulated at 6 uA.
-The same check gives the capacitive ratio of S as 0.268 from the MIM and
-wiring capacitors, against the quarter that the run shows; the kit's resistor
-models add capacitance of their own that the extracted netlist does not hold.
+it with ngspice at tt. It reads 1.0828 V against 1.0852 V simulated at 6 uA.
+The same check gives the capacitive ratio of S as 0.297 from the MIM and
+wiring capacitors, against the quarter that the network's ratio asks for.
+CBUS stands 25% above that ratio to make up for the capacitance of the kit's
+resistor models, which the extracted netlist does not hold.
 The droop agrees with the edge's charge over the capacitance on VCLK, which an
 ac run at the same level gives, within 2%, 103 mV against 102 mV at 1.2 V. That
 capacitance is 314 pF at 1.2 V and 334 pF at 3.0 V, 77% and 81% of the 410 pF
@@ -244,7 +298,10 @@ over nUt, since the replica works in weak inversion where it turns off. Three
 sinks were tried on the schematic before this one. A follower from VG left VCLK
 310 mV behind, since VG moves only as fast as the 15 pF then on it charges. A
 follower from a lead copy of VG reached 50 mV to 90 mV. The replica gave 29 mV
-to 46 mV on the schematic and 37 mV to 60 mV after extraction. Degenerating the
+to 46 mV on the schematic and 37 mV to 60 mV after extraction. The cell
+as now drawn, with its larger network and CBUS at 1.25 times the ratio, gives
+28 mV to 36 mV on the schematic and 48 mV to 54 mV after extraction, where the
+error swings by about 50 mV either way while the sink cycles. Degenerating the
 replica with 100 kOhm brought the fall to 30 mV at tt and 46 mV slow, but the
 sink then stayed on at light load and the loop had no phase margin there, so
 it was not kept.
@@ -252,6 +309,6 @@ it was not kept.
 The phase margin row is taken at VBUS = 3.0 V. At VBUS = 1.2 V to 2.0 V and
 1 mA the pass device is saturated and its transconductance highest, and the
 margin falls to 40 to 45 degrees at tt, 45 to 51 at slow and 34 to 38 at fast
-(operating-point and ac runs on the extracted netlist, not part of the
-bench). The sequence bench, which runs VBUS up through that range at full
+(operating-point and ac runs on the extracted netlist of commit 615d154, not
+part of the bench, and not repeated on the cell as now drawn). The sequence bench, which runs VBUS up through that range at full
 load, will show whether VCLK rings there.

@@ -70,6 +70,7 @@ def circuit():
     ({"mirror_nmos": nmos(1.0, 8.0, 2)}, "mirror_nmos is one finger"),
     ({"network_unit": Resistor("rppd", 0.6, 40.0)}, "network_unit must be an rhigh"),
     ({"feedback_unit": Resistor("rhigh", 0.5, 18.9)}, "feedback_unit must be an rppd"),
+    ({"bias_unit": Resistor("rppd", 0.6, 40.0)}, "bias_unit must be an rhigh"),
 ])
 def test_parameters_just_past_each_bound_are_refused(values, says):
     with pytest.raises(ParameterError, match=says):
@@ -109,8 +110,8 @@ def test_mos_devices_sit_on_inner_nets_and_the_low_voltage_pins(circuit):
 
 def test_only_the_network_string_and_cbus_touch_vbus(circuit):
     on_vbus = sorted((element.name, element.model) for element in circuit.elements if "VBUS" in element.nets)
-    # the top segment of the 60-unit network
-    assert on_vbus == [("XCBUS_C1", "cap_cmim"), ("XRNET_R60", "rhigh")]
+    # the top segment of the 132-unit network
+    assert on_vbus == [("XCBUS_C1", "cap_cmim"), ("XRNET_R132", "rhigh")]
 
 
 def test_network_puts_s_at_a_third_and_t_at_a_quarter(circuit):
@@ -120,9 +121,9 @@ def test_network_puts_s_at_a_third_and_t_at_a_quarter(circuit):
 
     # segment n runs from boundary n down to boundary n - 1
     segments = {element.name: element.nets for element in circuit.elements if element.name.startswith("XRNET_R")}
-    assert segments["XRNET_R60"][0] == "VBUS"
-    assert segments["XRNET_R20"][0] == "S" and segments["XRNET_R21"][1] == "S"
-    assert segments["XRNET_R15"][0] == "T" and segments["XRNET_R16"][1] == "T"
+    assert segments["XRNET_R132"][0] == "VBUS"
+    assert segments["XRNET_R44"][0] == "S" and segments["XRNET_R45"][1] == "S"
+    assert segments["XRNET_R33"][0] == "T" and segments["XRNET_R34"][1] == "T"
     assert segments["XRNET_R1"][1] == "VSS"
 
 
@@ -151,15 +152,15 @@ def test_named_devices_have_their_sizes(circuit):
 # Current from VBUS
 
 def test_vbus_leg_draws_under_a_microamp():
-    # rhigh 0.6 um by 40 um: 1360 ohm/sq x 40 / (0.6 - 0.08) + 2 x 80 / 0.6 = 104.9 kOhm a unit.
-    # 40 units make 4.195 MOhm, and with S at (3.6 V + 1.2 V) / 4 = 1.2 V
-    # the leg carries (3.6 V - 1.2 V) / 4.195 MOhm = 0.572 uA.
+    # rhigh 1.2 um by 40 um: 1360 ohm/sq x 40 / (1.2 - 0.08) + 2 x 80 / 1.2 = 48.70 kOhm a unit.
+    # 88 units make 4.286 MOhm, and with S at (3.6 V + 1.2 V) / 4 = 1.2 V
+    # the leg carries (3.6 V - 1.2 V) / 4.286 MOhm = 0.560 uA.
     unit_ohm = DEFAULT.network.unit_ohm
-    assert unit_ohm == pytest.approx(104.88e3, rel=1e-3)
+    assert unit_ohm == pytest.approx(48.705e3, rel=1e-3)
 
     leg_ohm = DEFAULT.leg_units * unit_ohm
     current = (3.6 - 1.2) / leg_ohm
-    assert current == pytest.approx(0.572e-6, rel=1e-3)
+    assert current == pytest.approx(0.560e-6, rel=1e-3)
     assert current < 1e-6
 
 

@@ -71,15 +71,16 @@ class VclkRegulatorParameters:
     the cell does not draw it and the bench adds it."""
 
     k: float = 0.97
-    network_unit: Resistor = field(default_factory=lambda: Resistor("rhigh", 0.6, 40.0))
-    leg_units: int = 40
+    network_unit: Resistor = field(default_factory=lambda: Resistor("rhigh", 1.2, 40.0))
+    leg_units: int = 88
     network_pf: float = 1.0
-    feedback_unit: Resistor = field(default_factory=lambda: Resistor("rppd", 0.5, 18.9))
+    feedback_unit: Resistor = field(default_factory=lambda: Resistor("rppd", 2.0, 75.6))
     feedback_units: int = 11
     pass_device: Mosfet = field(default_factory=lambda: _pmos(2.5, 0.13, 24))
-    pair: Mosfet = field(default_factory=lambda: _nmos(4.0, 2.0, 2))
-    mirror_pmos: Mosfet = field(default_factory=lambda: _pmos(2.0, 4.0))
+    pair: Mosfet = field(default_factory=lambda: _nmos(8.0, 2.0, 2))
+    mirror_pmos: Mosfet = field(default_factory=lambda: _pmos(4.0, 4.0))
     mirror_nmos: Mosfet = field(default_factory=lambda: _nmos(1.0, 8.0))
+    bias_unit: Resistor = field(default_factory=lambda: Resistor("rhigh", 0.6, 40.0))
     bias_units: int = 6
     compensation_pf: float = 34.0
     zero_units: int = 2
@@ -90,7 +91,8 @@ class VclkRegulatorParameters:
 
     def __post_init__(self) -> None:
         _real("k", self.k, K_RANGE)
-        for name, model in (("network_unit", "rhigh"), ("feedback_unit", "rppd"), ("series_unit", "rppd")):
+        for name, model in (("network_unit", "rhigh"), ("feedback_unit", "rppd"), ("bias_unit", "rhigh"),
+                            ("series_unit", "rppd")):
             unit = getattr(self, name)
             if not isinstance(unit, Resistor) or unit.model != model:
                 _refuse(f"{name} must be an {model} Resistor")
@@ -156,7 +158,7 @@ class VclkRegulatorParameters:
 
     @property
     def bias(self) -> ResistorStringParameters:
-        return self._series(self.bias_units, self.network_unit)
+        return self._series(self.bias_units, self.bias_unit)
 
     @property
     def zero(self) -> ResistorStringParameters:
@@ -172,9 +174,10 @@ class VclkRegulatorParameters:
         and 2C to VSS, of which 3C in series with C forms the tap, and the
         compensation, whose units stand two a row."""
         c = self.network_pf
-        # The input pair's gates are part of C at T, so its MIM is 0.8 C. The strings and
-        # wires put about 0.23 pF more on S, against which CBUS is 8% larger.
-        sizes = {"CBUS": 1.08 * c, "CVDD": c, "CS": 2 * c - 0.75 * c, "CST": 3 * c, "CTV": 0.8 * c,
+        # The input pair's gates are part of C at T, so its MIM is 0.8 C. The network's
+        # strings load S with their own capacitance to the substrate, against which CBUS is
+        # 25% larger, the trim that gave the smallest fall over the three corners in schematic runs.
+        sizes = {"CBUS": 1.25 * c, "CVDD": c, "CS": 2 * c - 0.75 * c, "CST": 3 * c, "CTV": 0.8 * c,
                  "CC": self.compensation_pf / self.compensation_units}
         return {name: (_side(value),) * 2 for name, value in sizes.items()}
 
