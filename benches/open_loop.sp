@@ -1,14 +1,15 @@
 * Open-loop charge pump at 20 MHz with VCLK tied to VDD, the pump's full capability
-* The pump is held off for 100 ns so that the precharge switches set every node to VDD. VBUS starts
-* at the open-circuit level, so that only the inner nodes have to settle before the first window.
-* VCLK has the 400 pF of decoupling that the plan gives the clock rail, fed from the supply through
-* 0.5 Ohm and 1 nH of its own, so that the drivers' edges do not ring the logic supply. Without the
-* inductance ngspice stops on a time step too small at the drivers' VCLK pieces.
-* VBUS is read unloaded from 1.8 us to 2.0 us and with 100 uA from 3.0 us to 3.2 us. The inner nodes
-* start from an operating point that differs between two extractions of the same layout, and at the
-* slow corner VBUS settles within 0.2 mV of its level from either side only by 1.8 us. The loaded
-* window, 1 us after the step, reads VBUS about 2.5 mV above its settled level at the slow corner.
-.param period=50n tenable=100n tload=2u iload=100u
+* The pump starts from stored node levels, with EN high from the start. The phase generator's
+* run latch is held set and CK1 high, the state in which it came up with CLK low on the layout
+* as drawn, since a small change of layout can flip the latch when it is left free. Each main,
+* aux and middle node and VBUS is held to its level in that phase, as the earlier 3.2 us run
+* from the precharged state read it at tt from 1.9 us (Charge pump, section Open-loop figures).
+* Levels of another phase cost VBUS about 110 mV in the first period. The .ic reaches the pieces
+* of an rc net because the run does not use uic. VCLK has the 400 pF of decoupling that the plan
+* gives the clock rail, fed from the supply through 0.5 Ohm and 1 nH of its own, so that the
+* drivers' edges do not ring the logic supply.
+* VBUS is read unloaded from 0.3 us to 0.5 us and with 100 uA from 1.3 us to 1.5 us.
+.param period=50n tload=0.5u iload=100u
 XDUT vdd 0 vclk clk en vbus charge_pump
 VSUPPLY supply 0 {vdd}
 RSUPPLY supply feed 0.5
@@ -16,29 +17,39 @@ LSUPPLY feed vdd 1n
 RCLOCK supply clock_feed 0.5
 LCLOCK clock_feed vclk 1n
 CCLOCK vclk 0 400p
-VEN en 0 PWL(0 0 {tenable} 0 {tenable + 1n} {vdd})
-VCK clk 0 PULSE(0 {vdd} {tenable + 10n} 0.2n 0.2n {period / 2 - 0.2n} {period})
+VEN en 0 {vdd}
+VCK clk 0 PULSE(0 {vdd} 10n 0.2n 0.2n {period / 2 - 0.2n} {period})
 CLOAD vbus 0 100p
 ILOAD vbus 0 PWL(0 0 {tload} 0 {tload + 10n} {iload})
-.ic v(vbus)=3.56
+.ic v(vbus)=3.5705
+.ic v(xdut.pg_running)=1.2 v(xdut.pg_running_b)=0
+.ic v(xdut.ck1)=1.2 v(xdut.ck2)=0 v(xdut.ck3)=1.2 v(xdut.ck4)=0
+.ic v(xdut.a1)=2.3838 v(xdut.ma)=2.3836 v(xdut.a2)=2.3836 v(xdut.xa)=1.4009 v(xdut.xoa)=3.5703
+.ic v(xdut.b1)=1.1994 v(xdut.mb)=2.3606 v(xdut.b2)=3.5704 v(xdut.yb)=2.3606 v(xdut.yob)=2.6249
 
 .control
 * Gear integration keeps the edges free of the trapezoidal rule's ringing, which
-* otherwise moves the stress figure by up to 0.1 V. Steps of 0.5 ns and 0.2 ns
-* stopped the slow and fast corners on a time step too small at a driver's VCLK
-* piece near 0.77 us, so the step is 0.1 ns. The sparse KLU solver runs the
+* otherwise moves the stress figure by up to 0.1 V. The sparse KLU solver runs the
 * extracted pump, with its four thousand wiring resistors, several times faster.
+* The largest step is 0.2 ns, which cuts the time points by a quarter against 0.1 ns
+* and moves no voltage figure by more than 0.6 mV at any corner. At 0.5 ns and above
+* the slow and fast corners stop on a time step too small at a VCLK piece of a
+* driver's last stage, where Newton's iteration no longer converges even at the
+* smallest step, and at 0.5 ns VBUS at 100 uA reads 11 mV low at fast
+* (CI time, section Rate of the extracted pump).
 option method=gear
 option klu
-tran 0.1n 3.2u
-meas tran vout avg v(vbus) from=1.8u to=2u
-meas tran vout_100u avg v(vbus) from=3u to=3.2u
-meas tran supply_ma avg i(VSUPPLY) from=1.8u to=2u
+tran 0.2n 1.5u
+meas tran vout avg v(vbus) from=0.3u to=0.5u
+meas tran vout_100u avg v(vbus) from=1.3u to=1.5u
+meas tran supply_ma avg i(VSUPPLY) from=0.3u to=0.5u
 let supply_ua = -supply_ma * 1e6
 echo "supply_unloaded_ua = $&supply_ua"
+rusage time traniter tranpoints accept rejected
 
-* levels of the pump nodes in the four phases of one period, from 1.9 us
-meas tran ck2_rise when v(xdut.a_k2)=0.6 rise=1 from=1.9u
+* phase timing and node levels, which the pump screen leaves out
+* levels of the pump nodes in the four phases of one period, from 0.4 us
+meas tran ck2_rise when v(xdut.a_k2)=0.6 rise=1 from=0.4u
 meas tran ck2_fall when v(xdut.a_k2)=0.6 fall=1 from=ck2_rise
 meas tran ck1_rise when v(xdut.a_k1)=0.6 rise=1 from=ck2_fall
 meas tran ck1_fall when v(xdut.a_k1)=0.6 fall=1 from=ck1_rise

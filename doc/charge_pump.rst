@@ -198,40 +198,103 @@ four shielded clock routes and the substrate ring of every driver.
 Open-loop figures
 -----------------
 
-The open_loop bench (benches/open_loop.sp, run by benches/open_loop.py) holds
-the pump off for 100 ns, starts VBUS at 3.56 V with 100 pF on it, clocks it at
-20 MHz with VCLK on VDD, and reads VBUS unloaded from 1.8 us to 2.0 us and at
-100 uA from 3.0 us to 3.2 us. Its command scans every MOS device of the
+The open_loop bench (benches/open_loop.sp, run by benches/open_loop.py)
+starts the pump from stored node levels. Each main, aux and middle node, VBUS
+and the four phases are set by .ic to their levels in the high time of CK1,
+the state in which the phase generator comes up with EN high and CLK low. The
+run clocks the pump at 20 MHz with VCLK on VDD and 100 pF on VBUS, reads VBUS
+unloaded from 0.3 us to 0.5 us, steps the load to 100 uA at 0.5 us, and reads
+VBUS again from 1.3 us to 1.5 us. Its command scans every MOS device of the
 extracted pump for its largest |Vgs|, |Vgd| and |Vds| in both windows
 (rims/checks/stress.py), and evaluates the thesis's stage equation (section
 3.1, no diode drop, two stages, half the load per branch) with the C and Cpar
-that it reads from the same extracted netlist (rims/checks/sizing.py). The
-figures below come from the sign-off run of commit 0722d23, on the netlist
-with wiring resistance. That run started VBUS at 3.5 V and read it from 0.8 us
-to 1.0 us and from 1.8 us to 2.0 us.
+that it reads from the same extracted netlist (rims/checks/sizing.py).
 
-Two later clean-clone runs of one commit read the slow corner's unloaded
-level as 3.567 V and 3.576 V, and the drop error as -11.8% and -15.9%.
-Magic's extraction of the pump differs slightly from run to run, the inner
-nodes start from a different operating point, and VBUS approached its level
-from below in one run and from above in the other. Both runs, continued to
-4.4 us with the load step at 3.2 us, settled to 3.5735 V unloaded and, 1 us
-after the step, to 3.3973 V at 100 uA. The bench therefore reads the
-unloaded level from 1.8 us, where both runs agree within 0.2 mV. At 1 us
-after the step the loaded level still lies about 2.5 mV above its settled
-value, so the drop at slow reads about 1.5% smaller than settled. With the
-settled drop the slow corner's error would be about -15.5%, just outside the
-row. The stage equation leaves out the switches' resistance: in the same
-continued runs the drop at ss came to 9% above the equation at 27 C, and 16%
-above it at 125 C. The clean-clone run of commit 0bc4be2, with these
-windows, read unloaded levels of 3.571 V, 3.573 V and 3.567 V and drop errors
-of -4.0%, -14.7% and +0.2% at tt, slow and fast.
+The stored levels are those that the earlier bench, which held the pump off for
+100 ns, started VBUS at 3.56 V and ran 3.2 us, read at tt from 1.9 us. We ran
+both benches with ``signoff sim`` on the tree of this change, the earlier deck
+as it stood at commit e976493, at tt and at the slow corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 3.2 us from precharge
+     - tt, 1.5 us from stored levels
+     - slow, 3.2 us from precharge
+     - slow, 1.5 us from stored levels
+   * - vout (V)
+     - 3.5705
+     - 3.5704
+     - 3.5736
+     - 3.5729
+   * - vout_100u (V)
+     - 3.3986
+     - 3.4009
+     - 3.3973
+     - 3.3999
+   * - vmax (V)
+     - 1.2893
+     - 1.2893
+     - 1.2821
+     - 1.2815
+
+The two agree within 2.6 mV. The loaded window now ends 1 us after the load
+step rather than 1.2 us, so VBUS at 100 uA reads 2.3 mV to 2.6 mV higher. At the
+fast corner the new bench reads 3.5675 V, 3.3869 V and 1.3022 V. These runs
+used a largest step of 0.1 ns. The bench now runs with 0.2 ns, and in the same
+comparison at all three corners no voltage figure moved by more than 0.6 mV
+(CI time, section Rate of the extracted pump).
+
+Started from the wrong phase, the pump loses about 110 mV of VBUS in its first
+period and needs well over 0.5 us to win it back. A first try stored the levels
+of the dead time before CK2 while the phase generator came up in CK1's high
+time, and read VBUS 30 mV low at tt. Each .ic therefore holds the phase too.
+
+The stage equation assumes that every transfer settles, but P12 with N12, and
+PO, conduct only inside the aux window. The sizing check therefore lowers the
+loaded level by what each transfer leaves across its switches,
+``q / (C_loop (exp(t / tau) - 1))`` for a branch's packet q and a window t,
+summed over a branch. C_loop is C + Cpar from VDD or into VBUS and half of it
+between A1 and A2, and ``tau = 2 R C_loop`` for the switches' on-resistance R
+in series, which the check takes from the switch widths in the extracted
+netlist and the on-resistance of a square device at the corner. The factor of
+2 stands for the wiring, the drivers' last stages and the supply return in
+each loop. In a run of the bench on the extracted pump of commit e976493 at
+slow, the voltage between A1 and A2 decayed with a time constant of about
+4 ns and that between A2 and VBUS with about 4 to 5 ns, against 2.1 ns and
+2.8 ns for the switches alone. The aux windows are 15.0 ns, 11.4 ns and
+17.3 ns long at tt, slow and fast, so the term is about 3 mV at tt, 22 mV at
+slow and nil at fast, and the unloaded level is unchanged. The check holds its
+switch figures for the three sign-off corners with VDD and VCLK at 1.2 V only,
+and refuses any other corner. On a schematic netlist, which has no wiring, the
+term reads high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drop error, stage equation (%)
+     - Drop error, with the switches (%)
+   * - tt
+     - -3.9
+     - -2.1
+   * - slow
+     - -14.8
+     - -2.5
+   * - fast
+     - +0.3
+     - +0.4
+
+The errors are those of the CI run of commit e976493, which read VBUS at
+100 uA as 3.399 V, 3.397 V and 3.384 V at tt, slow and fast.
 
 Node levels
 -----------
 
 Each node's level in the middle of each of the four phases of one period
-from 0.9 us (from 1.9 us in the bench as it now stands), unloaded, at tt, in the same run. P1 is the high time of CK2, P3
+from 0.9 us, unloaded, at tt, in the sign-off run of commit 0722d23. The bench
+as it now stands prints them from 0.4 us. P1 is the high time of CK2, P3
 that of CK1, and P2 and P4 the dead times. The plan's low and high levels,
 with V = 1.165 V, are VDD = 1.2 V, VDD + V = 2.37 V and VDD + 2V = 3.53 V.
 
@@ -355,13 +418,19 @@ EN rises is a full one.
 Planted faults
 --------------
 
-Two patches, applied to a copy by the sign-off's faults check, must make the
-open-loop bench miss a row. With branch B in branch A's clock order, the
-clean-clone run of commit 19e59f2 gave an unloaded level of 3.68 V to 3.71 V,
-above the 3.2 V of unloaded_vout, but put the largest terminal voltage at
-2.40 V to 2.52 V at every corner, so this fault names the row
-open_loop_stress. With PO's gate on X, the same run gave an unloaded level of
-2.49 V to 2.60 V, and that fault names unloaded_vout.
+Four patches, applied to a copy by the sign-off's faults check, must each make
+the pump screen miss the row that its entry names. The screen (bench
+pump_screen) is the open-loop run at tt without its phase timing and node
+levels, whose edge measures may find no edge under a fault, so each fault costs
+one 1.5 us run. Its rows hold the stress scan, VBUS unloaded and at 100 uA and
+the stage equation's drop error at tt only, since open_loop holds the same
+figures at every corner.
+
+The figures below come from ``signoff sim`` of pump_screen at tt on copies of
+the tree of this change with each patch applied, before the switches' term was
+added to the sizing check, with a largest step of 0.1 ns. The clean pump reads
+3.5704 V, 3.4009 V, 1.2893 V and -2.7% in the same kind of run of open_loop,
+and -0.9% with the switches' term.
 
 .. list-table::
    :header-rows: 1
@@ -369,12 +438,49 @@ open_loop_stress. With PO's gate on X, the same run gave an unloaded level of
    * - Fault
      - Patch
      - Row
+     - vout (V)
+     - vout_100u (V)
+     - vmax (V)
+     - Drop error (%)
    * - branch B given branch A's clock order
      - tests/faults/branch_clock_order.patch
-     - open_loop_stress
+     - screen_stress
+     - 3.7306
+     - 3.0642
+     - 3.070
+     - -75.2
    * - PO's gate on the first stage's aux node X in place of XO
      - tests/faults/cts_gate_wrong_phase.patch
-     - unloaded_vout
+     - screen_vout
+     - 2.5933
+     - 2.3689
+     - 2.060
+     - -26.5
+   * - branch A's N12 given B1 as its gate, which silences branch A (DR-18)
+     - tests/faults/branch_silenced.patch
+     - screen_drop
+     - 3.5731
+     - 3.2843
+     - 1.354
+     - -42.8
+   * - every pump capacitor's MIM cut to a quarter
+     - tests/faults/quarter_pump_caps.patch
+     - screen_vout_100u
+     - 3.5374
+     - 3.0715
+     - 1.333
+     - +27.5
+
+The wrong clock order lifts the unloaded level and the silenced branch holds
+it, so the unloaded row does not catch either of them. The silenced branch
+leaves VBUS at 100 uA above 3.2 V, as the plan's review expected, and its
+drop grows from 0.170 V to 0.289 V. With the switches' term in the check its
+drop error reads -41.8%. The quarter-capacitor patch keeps every
+plate, strap and sheet of the pump capacitors as drawn and shrinks only the
+MIM of each unit, since smaller plates moved the capacitors off the drivers'
+routes and shorted the layout. With a quarter of the capacitance the unloaded
+level hardly moves, and 1 us after the load step VBUS has fallen to 3.07 V on
+its way to the plan's 2.75 V, so the screen's loaded row catches it.
 
 Open points
 -----------
@@ -392,6 +498,6 @@ The switch bench drives the PMOS gates with the full V, while the aux nodes
 swing about 18% less. It therefore reads the PMOS switches' resistance low. A
 square-law estimate from the slow corner's figure, with a threshold near
 0.42 V, puts P12 near 3.3 ns in regulation, above the 3 ns target. The
-open-loop drop at the slow corner is still within 5% of the stage equation,
-but the bench should take its gate drive from the aux levels once the
-regulator sets V.
+open-loop drop at the slow corner lay 14.8% below the stage equation before
+the switches' term was added, and the bench should take its gate drive from
+the aux levels once the regulator sets V.

@@ -58,3 +58,105 @@ bench and its two faults, which run it at every corner, take most of it; the
 plan's section Simulation budget and the open issue on the pump's sign-off
 simulation bring them down. The clock rail regulator's benches add about
 2.6 core-minutes.
+
+Rate of the extracted pump
+--------------------------
+
+The open-loop deck ran on its own for 1 us on the rc extraction of the pump at
+commit e976493 (3,713 wiring resistors, 2,743 capacitors, 544 MOS devices), one
+thread each, with ngspice's rusage. The machine ran 6 to 14 other simulations
+at the same time, which makes processor time of one run to the next differ by
+up to half, so the time points and Newton iterations are the figures to compare.
+The rate is processor time over the simulated microsecond.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and largest step
+     - Corner
+     - Time points
+     - Newton iterations
+     - Processor time
+     - Core-minutes per us
+   * - from the precharged state, 0.1 ns
+     - tt
+     - 13,961
+     - 41,606
+     - 452 s
+     - 7.5
+   * -
+     - slow
+     - 14,146
+     - 43,536
+     - 471 s
+     - 7.8
+   * -
+     - fast
+     - 14,273
+     - 41,920
+     - 467 s
+     - 7.8
+   * - from stored levels, 0.1 ns
+     - tt
+     - 14,532
+     - 44,268
+     - 321 s
+     - 5.3
+   * -
+     - slow
+     - 14,264
+     - 45,056
+     - 333 s
+     - 5.6
+   * -
+     - fast
+     - 14,636
+     - 44,005
+     - 315 s
+     - 5.2
+   * - from stored levels, 0.2 ns
+     - slow
+     - 10,363
+     - 35,789
+     - 274 s
+     - 4.6
+   * -
+     - fast
+     - 10,651
+     - 36,326
+     - 280 s
+     - 4.7
+   * - from stored levels, 0.5 ns
+     - slow
+     - stops at 0.92 us
+     -
+     -
+     -
+   * -
+     - fast
+     - 9,713
+     - 38,071
+     - 281 s
+     - 4.7
+
+The start from stored levels leaves the rate as it was, since a microsecond
+takes the same time points and iterations, and cuts the bench from 3.2 us to
+1.5 us. The two first rows ran under about twice the load of the others, which
+is all of their difference in processor time. At 0.2 ns the pump takes a
+quarter fewer time points and a fifth fewer iterations than at 0.1 ns, and
+VBUS at 100 uA moves by 0.14 mV at slow and by less at fast. The whole bench
+at 0.2 ns, run with ``signoff sim`` at each corner, kept every voltage figure
+within 0.6 mV of the 0.1 ns run. At 0.5 ns VBUS at 100 uA read 10.8 mV low at
+fast.
+
+Each larger step takes more iterations for each time point, so the step is
+the smaller lever, as the plan expected. The stops come on a CK2 rising edge,
+with Newton's iteration failing at a VCLK piece at the source of a finger of
+branch A's CK2 driver, even once the step has been cut to about 1e-21 s.
+That piece has no capacitance of its own in the extracted netlist and
+joins two fingers' sources to the VCLK strap through 4.8 Ohm and 8.1 Ohm. At a
+largest step of 1 ns, raising vntol from 1 uV to 10 uV, gmin to 1e-10 or
+adding rshunt = 1e12 moved the stop to another edge or another corner, and
+1 fF on every node (cshunt) did not remove it. Backward Euler ran through at
+1 ns, but with three times the time points. We have not found which term of
+the device or the wiring makes the iteration fail there.

@@ -2,7 +2,7 @@ Design review
 =============
 
 This table follows the findings against the pumped rail plan and the test or
-run that covers each. It has four sections of findings and a closing note.
+run that covers each. It has seven sections of findings and a closing note.
 
 Findings of the plan's review holds DR-1 to DR-10, which the plan's review
 found in the first version of the plan. Cases of the second review holds R2-1
@@ -17,8 +17,10 @@ wells holds P-1, a case in the cells already built that a probe on a copy of
 the project found. Cases of the charge pump holds P-2 to P-6, which the
 open-loop bench showed while the charge pump was built. Review of the ring
 oscillator's change holds VR-1 to VR-8, from a reading of the plan as the ring
-oscillator changed it. The closing note, Limits of the cells built so far, says
-what the built cells and their checks cannot show.
+oscillator changed it. Review of the budgets after the pump was built holds
+DR-16 to DR-22, from two readings of the plan against its area, time and power
+budgets once the charge pump had been built. The closing note, Limits of the
+cells built so far, says what the built cells and their checks cannot show.
 
 Where the covering bench or test does not exist yet, the row names the one
 that will cover it, and signoff/pending keeps that item open. A rule for a part
@@ -112,8 +114,10 @@ Findings of the plan's review
    * - DR-10
      - medium
      - Quarter-size pump capacitors still pass the unloaded row at 3.34 V.
-     - The fault entry names regulated_low.
-     - The quarter-capacitor fault (unbuilt:fault:quarter_pump_caps).
+     - The fault entry names the pump screen's row at 100 uA, where the
+       plan expects about 2.75 V.
+     - The quarter-capacitor fault quarter_pump_caps, which names
+       screen_vout_100u.
 
 Cases of the second review
 --------------------------
@@ -474,6 +478,142 @@ current, and the charge that the clocked inverter shares onto a stage node.
        on the mirror gate every CLK period shortens steadily to its final
        value at all three corners.
      - The project row start_ns, and the fast periods read after 1 us.
+
+Review of the budgets after the pump was built
+----------------------------------------------
+
+The charge pump as first built measured 0.227 mm2, and the sign-off of its
+open-loop bench and its two faults took about 96 core-minutes in the CI run of
+commit 1594cc3. The plan was then changed in its floorplan, its area budget
+and its fault screen, and it gained the section Simulation budget. One fresh
+reviewer read the changed plan against the budgets and found DR-16 to DR-20.
+The power rows were changed once more after that, with the regulation
+comparator's measured current and the monitor's comparators biased low, and a
+second fresh reviewer read them against the requirements and found DR-21 and
+DR-22. Each finding was recomputed from the plan's numbers and held.
+
+The two readings also corrected the quarter-capacitor fault's level at 100 uA
+to about 2.75 V, with the same verdict, and the comparator's power line to
+42 uW. They found that the monitor's comparators take about 1 us to decide at
+their bias, so the monitor bench ramps VBUS at 10 mV/us at most, and that a tap
+hysteresis much above 10 mV would take bus valid past 2.85 V at 125 C. The plan
+now states each, and the monitor's rows stay open until its bench exists
+(pumped_rail:spec:session_end, session_valid, bus_valid).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - DR-16
+     - high
+     - The first simulation table assumed 1.5 core-minutes for each simulated
+       microsecond, a rate that no run had shown. The open-loop bench took
+       10 to 10.5 minutes of one core for 3.2 us, about 3.3 core-minutes a
+       microsecond, so the planned benches would need 145 to 230
+       core-minutes, more than an hour on two cores for simulation alone.
+     - The table gives each bench at the measured rate and at the target
+       rate. The rate has to come down by more than half, and the plan is
+       over its target of 100 core-minutes even then. The plan lists the
+       means, and 200 core-minutes is the ceiling.
+     - The CI time document, which gains a line for each bench, and a CI run
+       on two cores, which has not been made. The whole run in that document
+       took 215 core-minutes on 8 cores. The pump's share comes down with
+       open_loop started from stored node levels for about 1.5 us and the
+       pump's faults moved to the pump_screen bench at tt. The regulation,
+       sequence and function benches come with later issues
+       (pumped_rail:spec:regulated_low, stress, function_table). No pending
+       row holds the CI budget itself.
+   * - DR-17
+     - high
+     - Enable from 0 V takes about 1 + 1 + 3 x 25 / 18 = 6.2 us at the slow
+       corner, and re-enable from 2.4 V up to 4.9 us, but the first table
+       ran them for 5 us and 3 us. The figure settle_us would then stay
+       undecided, and CI would fail.
+     - Each run stops once its figure is decided, 1 us after VBUS enters the
+       5% band, and the longest run is 11 us.
+     - The enable row of the sequence bench, which comes with the block in a
+       later issue (pumped_rail:spec:enable).
+   * - DR-18
+     - medium
+     - A screen that reads only VBUS at 100 uA passes a patch that gives
+       branch A's N12 branch B's B1 as its gate and so silences one branch.
+       VBUS at 100 uA falls only to about 3.21 V against 3.2 V, and the
+       screen computes nothing else.
+     - The screen steps the load from 0 to 100 uA and prints the stress
+       scan, VBUS unloaded and at 100 uA, and the stage equation's drop
+       error. A silenced branch doubles the drop, which fails the 15% test.
+     - The pump_screen bench, with its rows for the stress scan, VBUS
+       unloaded and at 100 uA and the drop error at tt. The faults
+       branch_clock_order, cts_gate_wrong_phase and quarter_pump_caps run on
+       it. The fault branch_silenced plants this patch, and
+       pumped_rail:faults:branch_silenced keeps it open for as long as the
+       screen does not catch it.
+   * - DR-19
+     - high
+     - Without its empty column the pump still takes about 0.157 mm2, since
+       the two branches as drawn take 0.149 mm2. The four area rows added up
+       to exactly 0.25 mm2 with no reserve, so the block's area row would
+       fail.
+     - The charge pump gets 0.145 mm2, with its branches packed more
+       tightly. The 50 pF output capacitor sits over the oscillator,
+       regulator, comparators and control logic, so that its area counts
+       once, and the total keeps 0.040 mm2 in reserve.
+     - The charge_pump_area row, which comes with the repack of the pump
+       within 0.145 mm2, not built yet. The block's area row stays open
+       (pumped_rail:spec:area). The
+       clock rail regulator's own MIM capacitors stand where the plan puts
+       the output capacitor (Clock rail regulator, section Layout), which the
+       block's floorplan has to settle.
+   * - DR-20
+     - medium
+     - A 100 uA window of 0.44 us to 0.8 us cuts the 0.24 us limit cycle at
+       any phase. The energy stored on the output and VCLK capacitors, up to
+       75 pJ, then makes a true 50% efficiency read anywhere from 39% to
+       70%.
+     - Efficiency is integrated between like comparator transitions at least
+       five limit cycles apart and corrected for the change of stored energy.
+       One long steady run at tt checks it once.
+     - The efficiency row of the regulation bench, which comes with the
+       regulation loop in a later issue (pumped_rail:spec:efficiency).
+   * - DR-21
+     - high
+     - At 100 uA and 25 MHz the drivers draw about 22 pC a cycle from VCLK in
+       bursts of about 105 ns with pauses of about 130 ns. With the 10 uA
+       that the 25 uW row left it, the regulator shuts its pass device in
+       about 35 ns and overshoots by about 25 mV, which counts twice in the
+       stress and gives 1.34 V.
+     - The regulator has a power row of its own, 20 uA (24 uW), enough to
+       shut within 20 ns with at most 15 mV of overshoot, and the overshoot
+       has a stress row of 0.03 V. The stress total then reaches 1.32 V with
+       no margin, and the plan names the lever, a VCLK set point 10 mV low.
+       The efficiency budget is 51%, and a second estimate by parts gives
+       49% to 51%.
+     - Not covered yet. The regulator's bench has no overshoot figure, since
+       its 25 MHz pulse run compares only the period mean with the sweep,
+       and no pending row names the overshoot. As built, the regulator draws
+       33 uA from VDD at tt with 6 uA of load, 10 uA of it in its feedback
+       string (Clock rail regulator, section Circuit), against the 20 uA of
+       its row. The sequence bench's stress row, which takes the overshoot
+       into the total, and the efficiency row stay open
+       (pumped_rail:spec:stress, efficiency).
+   * - DR-22
+     - medium
+     - In shutdown only the detector runs. An even quarter of the monitor's
+       3 uA from a beta multiplier rises by (398 / 300)^1.5 = 1.53 from 27 C
+       to 125 C, to 1.15 uA, over the 1 uA shutdown row before its bias
+       branch is counted.
+     - The detector runs from a bias of its own that does not rise with
+       temperature and draws at most 0.3 uA at every corner, bias included.
+       The beta multiplier is off in shutdown.
+     - The monitor and its detector, which come in a later issue
+       (unbuilt:cell:monitor). The limits have no row for the detector's
+       current yet. The shutdown rows of the function bench stay open
+       (pumped_rail:spec:shutdown_current, function_table).
 
 Limits of the cells built so far
 --------------------------------

@@ -64,9 +64,11 @@ replica carries 4 uA or more and the sink is off. When VCLK stands above its
 set point with no load, VX rises, the replica turns off and the sink draws up
 to 200 uA, which lets VCLK follow VBUS down at disable.
 
-The bias is a 630 kOhm rhigh resistor of narrower units from the switched VDD into an NMOS
-diode, about 1.4 uA at tt. With 6 uA of load the regulator draws 33 uA from
-VDD at tt, 10 uA of it in the feedback string.
+The bias is a 630 kOhm rhigh resistor of narrower units from the switched
+VDD into an NMOS diode, about 1.4 uA at tt. With 6 uA of load at VBUS = 3.0 V
+the cell draws 30.3 uA from VDD at tt, of which 6 uA is the load and 10.1 uA
+the feedback string (an operating point of the extracted cell, outside the
+bench).
 
 Devices
 -------
@@ -305,6 +307,13 @@ error swings by about 50 mV either way while the sink cycles. Degenerating the
 replica with 100 kOhm brought the fall to 30 mV at tt and 46 mV slow, but the
 sink then stayed on at light load and the loop had no phase margin there, so
 it was not kept.
+
+The plan gives the regulator 20 uA of its own at full load, so that it shuts
+its pass device within 20 ns when a burst of clock edges ends, and limits the
+overshoot to 15 mV (Pumped rail architecture, section Budgets). The cell draws
+24 uA of its own, and the bench has no figure for that overshoot yet. The
+sequence bench, which takes the overshoot into its stress figure, will show
+it.
 
 The phase margin row is taken at VBUS = 3.0 V. At VBUS = 1.2 V to 2.0 V and
 1 mA the pass device is saturated and its transconductance highest, and the

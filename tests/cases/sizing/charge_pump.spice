@@ -1,5 +1,6 @@
 * charge_pump in the form that Magic's rc extraction and signoff give; written
-* for the sizing tests. A1, B1, B2 and the clock net ck1 come in pieces.
+* for the sizing tests. A1, B1, B2 and the clock net ck1 come in pieces. Each
+* transfer switch is one device of its full width, with its fingers in ng.
 .subckt charge_pump VDD VSS VBUS VCLK CLK
 X0 A1 ck1 cap_cmim l=70.71u w=70.71u
 X1 A1 ck1 cap_cmim l=70.71u w=70.71u
@@ -22,15 +23,15 @@ X17 MB VSS cap_cmim l=36.5u w=36.5u
 X18 XA ck4 cap_cmim l=18.25u w=18.25u
 X19 YB ck3 cap_cmim l=18.25u w=18.25u
 X20 VDD B1 A1 VDD sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p
-+ ps=10.68u w=5u l=0.13u pre_layout=0
-X21 A1 XA MA NWA sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
-X22 MA B2 A2 MA sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
++ ps=10.68u w=20u l=0.13u ng=4 pre_layout=0
+X21 A1 XA MA NWA sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=40u l=0.13u ng=8 pre_layout=0
+X22 MA B2 A2 MA sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=20u l=0.13u ng=4 pre_layout=0
 X23 MA A1 XA MA sg13_lv_pmos ad=0.2p pd=1.8u as=0.2p ps=1.8u w=0.5u l=0.13u pre_layout=0
-X24 A2 XOA VBUS NWO sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
-X25 VDD A1 B1 VDD sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.13u pre_layout=0
-X26 B1 YB MB NWB sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
-X27 MB A2 B2 MB sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
-X28 B2 YOB VBUS NWP sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
+X24 A2 XOA VBUS NWO sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=40u l=0.13u ng=8 pre_layout=0
+X25 VDD A1 B1 VDD sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=20u l=0.13u ng=4 pre_layout=0
+X26 B1 YB MB NWB sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=40u l=0.13u ng=8 pre_layout=0
+X27 MB A2 B2 MB sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=20u l=0.13u ng=4 pre_layout=0
+X28 B2 YOB VBUS NWP sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=40u l=0.13u ng=8 pre_layout=0
 R0 A1 A1__A1n1 2.31
 R1 A1__A1n1 A1__A1n2 1.7
 R2 B1 B1__B1n1 3.2

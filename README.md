@@ -74,7 +74,7 @@ build/montecarlo_set.md and build/montecarlo_set40.md.
 | Document | Contents |
 |---|---|
 | doc/primitives.rst | the primitive cells, their pins, parameters and drawing |
-| doc/charge_pump.rst | the charge pump, its clocks and drivers, and its open-loop figures |
+| doc/charge_pump.rst | the charge pump, its clocks and drivers, its open-loop figures, the pump screen and its planted faults |
 | doc/comparator.rst | the regulation comparator, its offset, hysteresis and delay |
 | doc/ring_vco.rst | the ring oscillator, its bias, its fast and slow frequencies and its pulses while SEL toggles |
 | doc/vclk_regulator.rst | the clock rail regulator, its loop and sink, and its tracking, fall, droop and phase margin |
