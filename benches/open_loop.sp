@@ -31,15 +31,14 @@ ILOAD vbus 0 PWL(0 0 {tload} 0 {tload + 10n} {iload})
 * Gear integration keeps the edges free of the trapezoidal rule's ringing, which
 * otherwise moves the stress figure by up to 0.1 V. The sparse KLU solver runs the
 * extracted pump, with its four thousand wiring resistors, several times faster.
-* The largest step is 0.2 ns, which cuts the time points by a quarter against 0.1 ns
-* and moves no voltage figure by more than 0.6 mV at any corner. At 0.5 ns and above
-* the slow and fast corners stop on a time step too small at a VCLK piece of a
-* driver's last stage, where Newton's iteration no longer converges even at the
-* smallest step, and at 0.5 ns VBUS at 100 uA reads 11 mV low at fast
-* (CI time, section Rate of the extracted pump).
+* The largest step is 0.1 ns. At 0.2 ns the runs of the bench on their own kept every voltage
+* figure within 0.6 mV and went through at every corner, but a clean-clone CI run stopped the
+* fast corner at 0.24 us on a time step too small at a VCLK piece of a driver's last stage, where
+* Newton's iteration no longer converges even at the smallest step. Larger steps stop the slow
+* and fast corners in the same way (CI time, section Rate of the extracted pump).
 option method=gear
 option klu
-tran 0.2n 1.5u
+tran 0.1n 1.5u
 meas tran vout avg v(vbus) from=0.3u to=0.5u
 meas tran vout_100u avg v(vbus) from=1.3u to=1.5u
 meas tran supply_ma avg i(VSUPPLY) from=0.3u to=0.5u

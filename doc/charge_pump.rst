@@ -241,10 +241,9 @@ as it stood at commit e976493, at tt and at the slow corner.
 
 The two agree within 2.6 mV. The loaded window now ends 1 us after the load
 step rather than 1.2 us, so VBUS at 100 uA reads 2.3 mV to 2.6 mV higher. At the
-fast corner the new bench reads 3.5675 V, 3.3869 V and 1.3022 V. These runs
-used a largest step of 0.1 ns. The bench now runs with 0.2 ns, and in the same
-comparison at all three corners no voltage figure moved by more than 0.6 mV
-(CI time, section Rate of the extracted pump).
+fast corner the new bench reads 3.5675 V, 3.3869 V and 1.3022 V. These runs,
+like the bench, use a largest step of 0.1 ns (CI time, section Rate of the
+extracted pump).
 
 Started from the wrong phase, the pump loses about 110 mV of VBUS in its first
 period and needs well over 0.5 us to win it back. A first try stored the levels

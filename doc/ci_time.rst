@@ -146,7 +146,11 @@ is all of their difference in processor time. At 0.2 ns the pump takes a
 quarter fewer time points and a fifth fewer iterations than at 0.1 ns, and
 VBUS at 100 uA moves by 0.14 mV at slow and by less at fast. The whole bench
 at 0.2 ns, run with ``signoff sim`` at each corner, kept every voltage figure
-within 0.6 mV of the 0.1 ns run. At 0.5 ns VBUS at 100 uA read 10.8 mV low at
+within 0.6 mV of the 0.1 ns run, and commit 7572a28 took it into the bench.
+Its first clean-clone CI run then stopped the fast corner at 0.24 us in the
+same way as the larger steps below, on another extraction of the same layout,
+so the bench went back to 0.1 ns. No step above 0.1 ns has run at all three
+corners on every extraction. At 0.5 ns VBUS at 100 uA read 10.8 mV low at
 fast.
 
 Each larger step takes more iterations for each time point, so the step is
@@ -160,3 +164,58 @@ adding rshunt = 1e12 moved the stop to another edge or another corner, and
 1 fF on every node (cshunt) did not remove it. Backward Euler ran through at
 1 ns, but with three times the time points. We have not found which term of
 the device or the wiring makes the iteration fail there.
+
+Supply wiring and decoupling
+----------------------------
+
+We tried two changes of the pump's layout on a copy of commit e976493, each
+run for 0.5 us at tt from stored levels with a largest step of 0.1 ns and the
+phase generator's run latch held. Both passed DRC and LVS, and neither moved
+VBUS by more than 0.5 mV. Neither is in the product yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Resistors (VSS, VDD, VCLK)
+     - MOS devices
+     - Matrix non-zeroes
+     - Processor time
+     - Time per iteration
+   * - as drawn
+     - 3,713 (1,609, 654, 248)
+     - 544
+     - 62,818
+     - 116 s and 102 s
+     - 5.2 and 4.6 ms
+   * - decoupling as eight 50 um by 10 um gates in place of forty 10 um by 10 um
+     - 3,554 (1,468, 636, 248)
+     - 512
+     - 57,528
+     - 105 s and 96 s
+     - 4.6 and 4.2 ms
+   * - driver source strips without a second path, tap contacts at a 3.6 um
+       pitch in the drivers' rings and the phase generator's well tie
+     - 3,064 (1,258, 468, 136)
+     - 544
+     - 54,320
+     - 96 s and 96 s
+     - 4.3 and 4.3 ms
+   * - both
+     - 2,884 (1,082, 464, 136)
+     - 512
+     - 51,768
+     - 93 s and 93 s
+     - 4.0 and 4.0 ms
+
+Together they save about 10% to 15% of processor time. Most of an
+iteration goes to loading the matrix, 4.5 ms of it in the rc netlist against
+3.75 ms with capacitors only, so the MOS models set the floor and the wiring
+adds about 40%. Joining every VSS and VDD piece into its net, as a bound on an
+edited netlist, ran the same 0.5 us in 76 s. VSS and VDD split into so many
+pieces because every NMOS body sits on the kit's p-well of 3 kOhm a square,
+whose slivers along n-well edges join distant areas, because each tap contact
+is a rung between a tap and its ring, and because each driver's source strips
+reached their band by two paths. A 50 um finger is beyond the library's own
+10 um limit for a finger, which the repack of the pump will have to settle
+before the fewer, larger decoupling devices can be drawn.
