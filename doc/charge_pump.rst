@@ -205,7 +205,7 @@ the state in which the phase generator comes up with EN high and CLK low. The
 run clocks the pump at 20 MHz with VCLK on VDD and 100 pF on VBUS, reads VBUS
 unloaded from 0.3 us to 0.5 us, steps the load to 100 uA at 0.5 us, and reads
 VBUS again from 1.3 us to 1.5 us. Its command scans every MOS device of the
-extracted pump for its largest |Vgs|, |Vgd| and |Vds| in both windows
+extracted pump for its largest ``|Vgs|``, ``|Vgd|`` and ``|Vds|`` in both windows
 (rims/checks/stress.py), and evaluates the thesis's stage equation (section
 3.1, no diode drop, two stages, half the load per branch) with the C and Cpar
 that it reads from the same extracted netlist (rims/checks/sizing.py).

@@ -1,63 +1,98 @@
 CI time
 =======
 
-This table gives how long each part of ``.ci/run`` took in one run on a clean
-clone of commit 643fc58, which adds the ring oscillator, on an 8-core machine
-that was running other simulations beside it. The step times come from the
-lines that ``.ci/run`` prints at its end. Inside the check step, the test time
-is pytest's own and the sign-off times are the check lines of ``signoff run``,
-which count whole seconds. Processor time adds all cores, so it is the figure
-to hold against the plan's budget of 100 core-minutes for every simulation of
-the sign-off. The processor time of a bench added since is that of a
-``signoff sim`` of it on the same tree.
+This page gives how long ``.ci/run`` takes and where the processor time goes.
+The figures come from two clean-clone runs of commit a7a55aa, made at the same
+time on one 8-core machine, one on cores 2 to 7 and one on cores 0 and 1
+(``taskset -c 0,1``). Step times are the lines that ``.ci/run`` prints at its
+end. The processor time of a pump run is ngspice's own analysis time from the
+rusage line of its stress log, and counts one core.
 
 .. list-table::
    :header-rows: 1
 
-   * - Part
+   * - Part, 6-core run
      - Wall time
      - Processor time
    * - install (pip, with the tool and kit checks)
-     - 9.5 s
-     - 8.6 s
-   * - build (``make``, fifteen cells, four views each)
-     - 17.8 s
-     - 118 s
+     - 5.5 s
+     - 5.5 s
+   * - build (``make``, sixteen cells, four views each)
+     - 17.2 s
+     - 70.5 s
    * - check (``make check``, the tests, the layout query and the sign-off)
-     - 3819 s
-     - 12,914 s
-   * - of which tests (712 and one expected failure, pytest's time)
-     - 131 s
+     - 997 s
+     - 4,524 s
+   * - of which tests (929 and one expected failure, pytest's time)
+     - 107 s
      -
    * - of which sign-off lef, rebuilt, lvs, pex and drc
-     - 79 s
+     - 57 s
      -
    * - of which sign-off spec
-     - 1194 s
+     - 468 s
      -
-   * - of which sign-off faults (two layout faults, two pump faults at three
-       corners each)
-     - 2487 s
+   * - of which sign-off faults (two layout faults, four pump faults on the
+       screen)
+     - 418 s
      -
-   * - whole run
-     - 3846 s
-     - 13,041 s
-   * - vco, three corners of the extracted ring oscillator, in the spec step
-     - about 120 s
-     - about 6 min
-   * - vclk, three corners of the extracted clock rail regulator, added since
-     - 41 s
-     - 113 s
-   * - vclk_set, 40 mismatch samples at tt, added since
-     - 9 s
-     - 44 s
 
-The whole run took 64 minutes on 8 cores and 215 core-minutes, over both the
-60 minutes that CI allows and the plan's 100 core-minutes. The pump's open-loop
-bench and its two faults, which run it at every corner, take most of it; the
-plan's section Simulation budget and the open issue on the pump's sign-off
-simulation bring them down. The clock rail regulator's benches add about
-2.6 core-minutes.
+.. list-table::
+   :header-rows: 1
+
+   * - Pump run, 1.5 us each, 6-core run
+     - Time points
+     - Newton iterations
+     - Processor time
+   * - open_loop, tt
+     - 21,611
+     - 65,876
+     - 383 s
+   * - open_loop, slow
+     - 21,259
+     - 67,139
+     - 391 s
+   * - open_loop, fast
+     - 21,847
+     - 65,653
+     - 373 s
+   * - pump_screen, tt
+     - 21,611
+     - 65,876
+     - 371 s
+   * - fault branch_clock_order
+     - 20,673
+     - 68,439
+     - 381 s
+   * - fault cts_gate_wrong_phase
+     - 21,696
+     - 70,064
+     - 384 s
+   * - fault quarter_pump_caps
+     - 21,633
+     - 66,005
+     - 362 s
+   * - fault branch_silenced
+     - 21,823
+     - 66,394
+     - 355 s
+
+open_loop and the three pump faults of the specification took 2,275 s, 38
+core-minutes, against the 20 that the open issue on the pump's simulation
+sets. With the screen's own run and the fault branch_silenced the pump's runs
+took 3,000 s, 50 core-minutes, where open_loop and its two faults at three
+corners took about 96 core-minutes in the CI run of commit 1594cc3. A
+microsecond of the pump cost 4.2 core-minutes here, with the machine running
+the 2-core CI beside it, against 3.3 core-minutes in that earlier run. The
+whole run took 77 core-minutes of processor time, tests and layout checks
+included, against 215 core-minutes for commit 643fc58, so its simulations stay
+under the plan's 100 core-minutes.
+
+The run on cores 0 and 1 ended with the same verdict in 2,402 s, 40 minutes:
+6.2 s to install, 35 s to build and 2,360 s to check, with 4,611 s of processor
+time in the check. Its sign-off spent 1,398 s on the spec and 828 s on the
+faults. CI therefore ends within its 60 minutes on two cores. The pump's runs
+hold it up most, with 50 of its 77 core-minutes.
 
 Rate of the extracted pump
 --------------------------

@@ -520,11 +520,12 @@ now states each, and the monitor's rows stay open until its bench exists
        rate. The rate has to come down by more than half, and the plan is
        over its target of 100 core-minutes even then. The plan lists the
        means, and 200 core-minutes is the ceiling.
-     - The CI time document, which gains a line for each bench, and a CI run
-       on two cores, which has not been made. The whole run in that document
-       took 215 core-minutes on 8 cores. The pump's share comes down with
-       open_loop started from stored node levels for about 1.5 us and the
-       pump's faults moved to the pump_screen bench at tt. The regulation,
+     - The CI time document, which gives the core-minutes of each pump run
+       and the rate of a simulated microsecond at each corner. With open_loop
+       started from stored node levels for 1.5 us and the pump's faults moved
+       to the pump_screen bench at tt, a clean-clone run of commit a7a55aa
+       took 77 core-minutes, and 40 minutes on two cores. The rate itself is
+       still about 4 core-minutes a microsecond. The regulation,
        sequence and function benches come with later issues
        (pumped_rail:spec:regulated_low, stress, function_table). No pending
        row holds the CI budget itself.
