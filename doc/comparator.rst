@@ -182,10 +182,10 @@ Departures and misses
 ---------------------
 
 The comparator draws 22 uA with OUT low and 35 uA with OUT high, about
-35 uW on average in regulation. The plan gives 30 uW to the oscillator,
-bias, comparators and regulator together. At the plan's 13 MHz average rate
-this costs about two points of efficiency against the plan's 56%, and the
-limit is 45%. A tail of 12 uA drew 14 uA but gave 47 ns of delay at tt after
+35 uW on average in regulation. The plan's power budget now gives the
+regulation comparator a row of its own, 42 uW for at most 35 uA, within an
+efficiency budget of 51% against the limit of 45% (Pumped rail architecture,
+section Budgets). A tail of 12 uA drew 14 uA but gave 47 ns of delay at tt after
 extraction.
 
 The hand check of the hysteresis is a listed miss. The thesis's expression,
