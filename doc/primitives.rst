@@ -182,9 +182,12 @@ over the cell uses Metal3 or higher.
    * - TAP1 to TAPn
      - Metal2
      - taps, TAP1 at the highest ratio
+   * - BOTTOM
+     - Metal2
+     - bottom of the string, only with a free bottom
    * - VSS
      - Metal1
-     - bottom of the string, segment bulk and substrate ring
+     - bottom of the string unless it is free, segment bulk and substrate ring
 
 The default taps are 0.300 (session end), 0.200 (regulation), 0.107 (session
 valid) and 0.056 (bus valid), on 375 units of 1 um by 10 um in five rows. The
@@ -195,7 +198,17 @@ the regulation budget gives the divider. Each unit is 2654 ohm in the kit's
 model, 995 kOhm in all, and the cell is 109.01 um by 63.06 um.
 
 A string without taps is a plain resistor from TOP to VSS. The ring
-oscillator's bias resistor is one, of 80 units of 0.5 um by 10 um.
+oscillator's bias resistor is one, of 80 units of 0.5 um by 10 um. With
+``bottom="BOTTOM"`` the string's lower end leaves on a pin of its own, BOTTOM
+on Metal2, in place of VSS, so that the string can join two signal nets. The
+dummies and the substrate ring stay on VSS. The clock rail regulator draws its
+VDD leg, bias, zero and lead resistors this way.
+
+The segments may be rppd or rhigh. The clock rail regulator's set-point
+network is rhigh, whose sheet resistance of about 1360 ohm a square keeps a
+network of several MOhm small, while its mismatch of 5% for a square
+micrometre, against 1.5% for rppd, calls for units of larger area (Clock rail
+regulator, section Set-point error).
 
 Signoff's LVS merges the segments between taps and drops the dummies, so it
 compares the places of the taps and not each segment, and a missing dummy
