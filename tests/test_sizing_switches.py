@@ -41,7 +41,7 @@ def corner_transfers(process, folder=None, weaker=None):
         if weaker == "A":
             text = re.sub(r"^X(20|21|22|23) .*\n", "", text, flags=re.M)
         else:
-            text = text.replace("ng=4 m=2", "ng=4 m=1")
+            text = re.sub(r"^XB_PO_M2 .*\n", "", text, flags=re.M)
         path = folder / f"weaker_{weaker}.spice"
         path.write_text(text)
     return read_transfers(path, process, SWITCH_CORNERS[process].temp_c)
@@ -80,13 +80,14 @@ def test_corner_sets_resistances_and_windows():
 
 
 @pytest.mark.parametrize("change, says", [
-    (lambda text: re.sub(r"^XB_PO_M1 .*\n", "", text, flags=re.M), "no sg13_lv_pmos for PO of branch B"),
-    (lambda text: text.replace("XB_PO_M1 VBUS YOB B2", "XB_PO_M1 VBUS YOB MB"), "no sg13_lv_pmos for PO of branch B"),
+    (lambda text: re.sub(r"^XB_PO_M[12] .*\n", "", text, flags=re.M), "no sg13_lv_pmos for PO of branch B"),
+    (lambda text: text.replace("VBUS YOB B2", "VBUS YOB MB"), "no sg13_lv_pmos for PO of branch B"),
     (lambda text: re.sub(r"^X1[2-5] .*\n", "", text, flags=re.M), "no sg13_lv_nmos for N12 of branch A"),
     (lambda text: text.replace("VDD sg13_lv_nmos w=20u", "VDD sg13_lv_nmos w=u20"), "is not a number"),
     (lambda text: text.replace("MB sg13_lv_nmos w=20u l=0.13u", "MB sg13_lv_nmos w=20u"), "has no l"),
     (lambda text: text.replace("XB_N12_M1 B2 B1 MB MB", "XB_N12_M1 B2 B1 MB"), "has 3 nets, not 4"),
-    (lambda text: text.replace("w=20u l=0.13u ng=4 m=2", "w=20u l=0.13u ng=4 m=0"), "not a whole number"),
+    (lambda text: text.replace("XB_PO_M2 VBUS YOB B2 B_PO_well sg13_lv_pmos w=20u l=0.13u ng=4",
+                               "XB_PO_M2 VBUS YOB B2 B_PO_well sg13_lv_pmos w=20u l=0.13u ng=4 m=0"), "not a whole number"),
     (lambda text: text.replace(".ends charge_pump\n", ""), "no .ends"),
 ])
 def test_missing_or_garbled_switch_fails(change, says, tmp_path):

@@ -39,7 +39,8 @@ XB_N1_M1 B1 A1 VDD VDD sg13_lv_nmos w=20u l=0.13u ng=4
 XB_P12_M1 MB YB B1 B_P12_well sg13_lv_pmos w=40u l=0.13u ng=8
 XB_P12_MA B_P12_well MB B1 B_P12_well sg13_lv_pmos w=1u l=0.13u ng=1
 XB_N12_M1 B2 B1 MB MB sg13_lv_nmos w=20u l=0.13u ng=4
-XB_PO_M1 VBUS YOB B2 B_PO_well sg13_lv_pmos w=20u l=0.13u ng=4 m=2
+XB_PO_M1 VBUS YOB B2 B_PO_well sg13_lv_pmos w=20u l=0.13u ng=4
+XB_PO_M2 VBUS YOB B2 B_PO_well sg13_lv_pmos w=20u l=0.13u ng=4
 XB_PR1_M1 B1 B_GP VDD B_PR1_well sg13_lv_pmos w=2u l=0.13u ng=2
 XB_PXO_M1 YOB B2 VBUS B_PXO_well sg13_lv_pmos w=4u l=0.13u ng=2
 .ends charge_pump
