@@ -13,9 +13,11 @@
 * rshunt puts 1 TOhm from every node to ground, which settles the nodes that only
 * switched-off devices hold, and cut a corner at tt from about 310 s to 107 s. With
 * it the trapezoidal rule stopped on a time step too small at the supply inductor,
-* and gear ran through. Against trapezoidal steps at reltol 1e-3 without rshunt,
-* this reads fast_mhz 1.1% low and min_pulse_ns 0.6% high at tt.
-.options reltol=2e-3 rshunt=1e12 method=gear
+* and gear ran through. On the cell as drawn, at reltol 2e-3 or with the default
+* solver, Newton's iteration failed at the supply inductor's node at tt or at
+* crossings of the corners, so the bench runs at reltol 1e-3 with the KLU solver.
+.options reltol=1e-3 rshunt=1e12 method=gear
+.options klu
 .param toggle=1 before=1 after=0
 VSUPPLY supply 0 {vdd}
 RSUPPLY supply feed 0.5

@@ -24,7 +24,8 @@ open-loop bench ties it to VDD.
    * - VCLK
      - supply of the drivers' last stages, at most VDD
    * - CLK
-     - clock, 18 MHz to 30 MHz, 50% duty
+     - clock, 18 MHz to 30 MHz, from the ring oscillator, which holds it high
+       for 53% to 57% of each period
    * - EN
      - 1 runs the pump, 0 stops the clocks and precharges every node to VDD
    * - VBUS
@@ -413,6 +414,53 @@ each output. In the same sign-off run its least dead time is 3.27 ns at tt,
 4.30 ns at slow and 2.58 ns at fast, and its least window margin 3.24 ns,
 4.55 ns and 2.45 ns, the same at 20 MHz and 30 MHz. Every first pulse after
 EN rises is a full one.
+
+The ring_pump bench (benches/ring_pump.sp, run by benches/ring_pump.py)
+clocks the extracted pump from the extracted ring oscillator on its fast path,
+as the block joins them, with VCLK on its own 400 pF. Both cells are enabled
+at 150 ns, the load steps to 100 uA at 0.5 us, and VBUS is read from 1.6 us to
+2.0 us. CK4's low window is CK1's high time less a delay-line delay at each
+end, and CK1's high time is CLK's low time less the dead time, so the window
+is shortest where the ring runs fastest and the logic is slowest. That is the
+crossing of slow transistors at 125 C with fast passives, where CI runs the
+bench: its command swaps the bcs sections of cornerRES.lib and cornerCAP.lib
+into the slow corner's header. Its rows hold VBUS at 100 uA to 2.88 V, the
+bottom of the regulated window, ask for a CK4 window in every CK1 high time of
+the read span, and limit VBUS's change between the two halves of the span to
+2 mV. The figures below come from ``signoff sim`` of the bench on the tree of
+this change, at tt, slow and fast with the command run without the swap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK (MHz)
+     - CLK high (%)
+     - Shortest CK4 window (ns)
+     - VBUS at 100 uA (V)
+   * - tt
+     - 25.16
+     - 55.5
+     - 7.68
+     - 3.394
+   * - slow
+     - 22.63
+     - 53.7
+     - 6.81
+     - 3.360
+   * - fast
+     - 27.33
+     - 56.3
+     - 8.27
+     - 3.406
+   * - slow transistors, fast passives, 125 C
+     - 27.46
+     - 53.7
+     - 3.20
+     - 3.297
+
+Every CK1 high time held a CK4 window at each of the four, and VBUS moved by
+0.9 mV or less between the halves of the read span.
 
 Planted faults
 --------------

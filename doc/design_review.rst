@@ -438,9 +438,9 @@ current, and the charge that the clocked inverter shares onto a stage node.
      - medium
      - The phase generator was checked only with 50% duty down to 16.7 ns
        pulses, and the ring's duty is not 50%.
-     - CLK is high for about 61% of the fast period, and the shortest pulse
-       is 15.7 ns. The phase generator's bench still runs at 50% duty.
-     - None yet. The block's benches drive the phase generator from the ring.
+     - CLK is high for 53% to 57% of the fast period. The phase generator's
+       bench still runs at 50% duty.
+     - The ring_pump rows, which clock the pump from the ring.
    * - VR-4
      - medium
      - start_ns was not estimated for the new bias, whose loop node starts
@@ -478,6 +478,12 @@ current, and the charge that the clocked inverter shares onto a stage node.
        on the mirror gate every CLK period shortens steadily to its final
        value at all three corners.
      - The project row start_ns, and the fast periods read after 1 us.
+   * - VR-9
+     - high
+     - With slow transistors and fast passives at 125 C, a bias of Vgs / R
+       ran the ring at 36.5 MHz, 61% high, and CK4 never opened.
+     - Bias (VDD - Vgs) / R and a stronger CLK buffer.
+     - The ring_pump rows.
 
 Review of the budgets after the pump was built
 ----------------------------------------------

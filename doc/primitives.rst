@@ -197,12 +197,12 @@ the regulation tap 0.47% high, 14 mV at a VBUS of 3.0 V, against the 9 mV that
 the regulation budget gives the divider. Each unit is 2654 ohm in the kit's
 model, 995 kOhm in all, and the cell is 109.01 um by 63.06 um.
 
-A string without taps is a plain resistor from TOP to VSS. The ring
-oscillator's bias resistor is one, of 80 units of 0.5 um by 10 um. With
+A string without taps is a plain resistor from TOP to VSS. With
 ``bottom="BOTTOM"`` the string's lower end leaves on a pin of its own, BOTTOM
 on Metal2, in place of VSS, so that the string can join two signal nets. The
-dummies and the substrate ring stay on VSS. The clock rail regulator draws its
-VDD leg, bias, zero and lead resistors this way.
+dummies and the substrate ring stay on VSS. The ring oscillator draws its bias
+resistor of 144 units of 0.5 um by 10 um this way, and the clock rail regulator
+its VDD leg, bias, zero and lead resistors.
 
 The segments may be rppd or rhigh. The clock rail regulator's set-point
 network is rhigh, whose sheet resistance of about 1360 ohm a square keeps a

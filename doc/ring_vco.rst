@@ -24,7 +24,7 @@ phase generator.
    * - VDD, VSS
      - 1.2 V supply and ground
 
-The cell has no bias output. Its current falls a few percent at the slow
+The cell has no bias output. Its current falls 12% at the slow
 corner, where the regulation comparator has 0.3 ns of delay margin at 2 uA
 (doc/comparator.rst), so the comparator keeps a bias of its own.
 
@@ -41,36 +41,33 @@ nodes sat between 0.32 V and 0.54 V after 4.5 us on the fast path, ready to
 be put back onto the ring when SEL fell. The clocked form has no such node,
 so either path takes over the ring in the state the other left it.
 
-Both paths are starved from one threshold-referenced source: the reference
-NMOS's gate-source voltage stands across an rppd string of 80 units, so that
-I = Vgs / R, about 1.0 uA. A follower and a PMOS mirror close the loop. The
-plan named a beta multiplier here and asked for a bias that does not rise with
-temperature the way a plain one does. A starved stage's delay is its node
-capacitance times a swing of about one threshold voltage over its current, so
-a current proportional to the threshold keeps the frequency nearly constant.
-In schematic runs with 10 fF added to each stage node, a beta multiplier's
-current rose 20% at the slow corner and the fast frequency 48%, from 55.7 MHz
-to 100.6 MHz, while the threshold-referenced source gave 27.7, 28.0 and
-26.7 MHz at tt, slow and fast.
+Both paths are starved from one bias. An rppd string of 144 units, about
+760 kOhm, feeds the diode-connected reference NMOS from VDD through an enable
+switch, so that I = (VDD - Vgs) / R, about 1.0 uA, and a copy of the
+reference's current into a PMOS diode sets the PMOS starving gate. A stage
+takes over from the one before it once its input is a threshold short of the
+far rail, so the stage delay falls as the threshold rises. A
+threshold-referenced current, I = Vgs / R, rises with the threshold too and
+counts it twice, while (VDD - Vgs) / R falls with it and offsets it to first
+order. That leaves mostly the resistor's corner and the wiring (section
+Figures). The plan named a beta multiplier here and asked for a bias that does
+not rise with temperature the way a plain one does, and this one falls with
+temperature.
 
-The fast starving devices have the reference's and the mirror's lengths and
-1.4 times their widths. The slow path takes 0.12 I through long divider
+The fast starving devices have the reference's and the PMOS diode's lengths
+and 1.4 times their widths. The slow path takes 0.12 I through long divider
 devices into diodes of 12 unit fingers, and each slow starving device is one
 unit finger, about 15 nA.
 
-About 1 pF of PMOS capacitance on the mirror gate makes that pole the loop's
-slowest. With only the 240 fF on the follower's gate, the extracted loop rang
-for about a microsecond after EN rose, and the ring gave CLK pulses as short
-as 7.8 ns at the fast corner. With it the current rises to its level without
-overshoot and every CLK period shortens steadily to its final value. A
-start-up device joins the mirror to the reference while the reference carries
-no current, and the running current turns it off.
+About 1 pF from VDD to the PMOS starving gate and 0.25 pF from the NMOS
+starving gate to VSS hold each gate to its own supply while the pump's edges
+move the supplies. The bias has no loop and no state without current, so it
+needs no start-up device.
 
-While EN is low the mirror gates are pulled to their off levels and the
-start-up is cut, so no bias current flows. Hold devices keep the odd stage
-nodes low and the even ones high, so CLK rests low and only the first stage
-is set to change when EN rises. The schematic test of the enable reads 1.7 nA
-from VDD at tt with EN low, all of it leakage.
+While EN is low the enable switch opens the string and the starving gates are
+pulled to their off levels, so no bias current flows. Hold devices keep the odd
+stage nodes low and the even ones high, so CLK rests low and only the first
+stage is set to change when EN rises.
 
 The last stage crosses the buffer's threshold at well under 1 mV/ns on the
 slow path, so any kick could cross it back. In one run without the keeper a
@@ -105,31 +102,27 @@ Devices
      - NMOS, PMOS, NMOS
      - 0.5 and 1.0 / 0.13
      - hold the stages while EN is low
-   * - MREFERENCE, RBIAS
-     - NMOS, rppd
-     - 0.5 / 4; 80 units of 0.5 / 10
-     - I = Vgs / R, 422 kOhm
-   * - MFOLLOW, MMIRROR, MDIODE
-     - NMOS, PMOS
-     - 2 / 0.5, 4 fingers; 1 / 2
-     - follower and mirror that close the loop
-   * - MCOMPENSATION, MSETTLE
+   * - MREFERENCE, MCOPY, RBIAS
+     - NMOS, NMOS, rppd
+     - 0.5 / 4 each; 144 units of 0.5 / 10
+     - diode at I = (VDD - Vgs) / R, 760 kOhm, and its copy into MDIODE
+   * - MDIODE, MBIASENABLE
+     - PMOS
+     - 1 / 2; 1.0 / 0.13
+     - PMOS diode of the starving gate; the string's switch to VDD
+   * - MFILTERN, MFILTERP
      - NMOS, PMOS
      - 4 / 4; 8 / 8, 2 fingers
-     - about 240 fF on the follower's gate and 1 pF on the mirror gate
-   * - MSENSE, MSTART, MPULL, MPULLENABLE
-     - both
-     - 2 / 4; 0.5 / 0.5; 0.6 / 10; 1.0 / 0.13
-     - start-up
+     - about 0.25 pF from BIASN to VSS and 1 pF from VDD to BIASP
    * - MSLOWDIVIDE, MSLOWDIODE
      - both
      - 0.3 / 10 twice in series, 0.6 / 10; 3.6 / 1, 12 fingers
      - slow bias, 0.12 I into the diodes
    * - MBUFFER, MKEEP, MOUTPUT
      - both
-     - 0.3 and 0.5 / 0.3; 0.3 and 0.6 / 4; 0.5 and 1.0 / 0.13
+     - 0.3 and 1.0 / 0.3; 0.3 and 0.6 / 4; 0.5 and 1.0 / 0.13
      - CLK buffer with its keeper
-   * - MENABLE, MSELECT, MOFF, MSLOWOFF, MOFFLOOP, MSTARTOFF
+   * - MENABLE, MSELECT, MOFF, MSLOWOFF
      - both
      - 0.5 and 1.0 / 0.13
      - ENB and SELB, and the cut of the bias while EN is low
@@ -154,7 +147,7 @@ closes around it all, as in the comparator (rims/cells/row_block.py holds
 what the two share). A first layout that drew the stages in such rows put
 about 55 fF of wire on each stage node, most of it coupling between the stage
 nets, and ran at 6.5 MHz at tt with 2.1 uA of starving current. The cell
-measures 75.6 um by 132.3 um, 10,006 um2.
+measures 73.6 um by 127.7 um, 9,403 um2.
 
 Figures
 -------
@@ -170,7 +163,7 @@ low, that ends after each toggle. VDD comes through 0.5 Ohm and 1 nH, with
 devices on the bench read the starving currents.
 
 The figures below come from ``signoff sim signoff/pumped_rail.toml vco`` on
-the extracted layout of the commit that adds the ring oscillator.
+the extracted layout of the change that gives the ring its present bias.
 
 .. list-table::
    :header-rows: 1
@@ -181,60 +174,95 @@ the extracted layout of the commit that adds the ring oscillator.
      - fast
      - Limit
    * - fast_mhz
-     - 24.35
-     - 25.56
-     - 22.46
+     - 24.86
+     - 22.36
+     - 26.96
      - 18 to 30
    * - slow_khz
-     - 153.9
-     - 145.0
-     - 161.8
+     - 154.9
+     - 130.3
+     - 186.0
      - at most 250
    * - min_pulse_ns
-     - 16.32
-     - 15.69
-     - 16.73
+     - 17.98
+     - 21.00
+     - 16.08
      -
    * - min_pulse_ns over the fast half period
-     - 0.795
-     - 0.802
-     - 0.751
+     - 0.894
+     - 0.939
+     - 0.867
      - at least 0.4
    * - start_ns
-     - 294.8
-     - 365.4
-     - 234.7
+     - 350.9
+     - 408.5
+     - 294.9
      - below 1000
    * - supply current, fast path (uA)
-     - 8.68
-     - 8.22
-     - 9.63
+     - 8.79
+     - 7.64
+     - 10.76
      -
    * - supply current, slow path (uA)
-     - 4.37
-     - 3.87
-     - 5.35
+     - 4.29
+     - 3.66
+     - 5.55
      -
    * - fast starving current (uA)
-     - 1.379
-     - 1.375
-     - 1.369
+     - 1.451
+     - 1.276
+     - 1.649
      -
    * - slow starving current (nA)
-     - 15.32
-     - 14.90
-     - 16.28
+     - 15.72
+     - 13.67
+     - 19.18
      -
    * - CLK high time over the period (%)
-     - 61.1
-     - 59.5
-     - 61.1
+     - 55.4
+     - 53.5
+     - 56.6
      -
 
-The slow path is fastest at the fast corner, not at the hot one that the plan
-expected to bind, because its current comes from the threshold-referenced
-source too. The fast-path supply current is 10.4 uW at tt, inside the 20 uW
-that the plan gives the oscillator, its bias and the VREF divider.
+The fast-path supply current is 10.5 uW at tt, inside the 20 uW that the plan
+gives the oscillator, its bias and the VREF divider. The same bench ran outside
+CI at four crossings of the corners, all at VDD = 1.2 V, with the corners added
+to a copy of the configuration for that run. At fast transistors and 125 C the
+slow path's table gave no CLK rise in its 14 us, so the bench could not finish
+there, and the fast path's figures are read from its fast table by
+benches/vco.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Models and temperature
+     - fast_mhz
+     - CLK high (%)
+     - slow_khz
+   * - slow transistors, fast passives, 125 C
+     - ss, bcs, bcs, 125 C
+     - 27.06
+     - 53.5
+     - 151.9
+   * - fast transistors, 125 C
+     - ff, bcs, bcs, 125 C
+     - 23.58
+     - 54.4
+     - none in 14 us
+   * - fast transistors, slow passives, -40 C
+     - ff, wcs, wcs, -40 C
+     - 22.15
+     - 56.0
+     - 159.3
+   * - slow transistors, -40 C
+     - ss, wcs, wcs, -40 C
+     - 23.52
+     - 53.4
+     - 145.0
+
+Over the three corners and the four crossings the fast path runs from
+22.2 MHz to 27.1 MHz.
 
 Hand check
 ----------
@@ -245,20 +273,23 @@ takes to move the stage's node by VDD / 2. C is the extracted wiring on the
 stage's nets plus the gate and junction capacitance of the devices there, from
 the kit's model parameters. tests/test_ring_delay.py runs the extracted cell
 at tt and fails when the hand value and the simulation differ by more than a
-factor of 1.5. In the run of that commit the fast path gave 24.5 MHz simulated
-against 19.3 MHz by hand, from 1.38 uA into 19.8 fF, and the slow path
-154 kHz against 220 kHz, from 15.3 nA into 19.4 fF. The slow path's factor of
-1.43 is near the limit. The hand value leaves out that the clocked inverter's
+factor of 1.5. In a run of it on the cell as now drawn the fast path gave
+25.1 MHz simulated against 19.4 MHz by hand, from 1.45 uA into 20.8 fF, and
+the slow path 155 kHz against 214 kHz, from 15.7 nA into 20.4 fF. The slow path's factor of
+1.38 is near the limit. The hand value leaves out that the clocked inverter's
 input must move a threshold, not half the supply, before it conducts fully.
 
 Weaknesses
 ----------
 
-- CLK is high for about 61% of each fast period, because rising and falling
+- CLK is high for 53% to 57% of each fast period, because rising and falling
   stage delays differ and the keeper delays one edge of CLKB more than the
-  other. The phase generator was checked at 50% duty only.
+  other. The phase generator's own bench runs at 50% duty, and the ring_pump
+  bench clocks the pump from the ring (Charge pump, section Phase generator).
+- With fast transistors at 125 C the slow path gave no CLK rise in 14 us,
+  which leaves the regulation loop without its idle delivery there.
 - The keeper adds about 2 uA of supply current on the fast path, against the
   same layout without it.
-- The bench runs with reltol 2e-3, rshunt and gear integration to fit the
-  simulation budget (benches/vco.sp says what each moved).
+- The bench runs with reltol 1e-3, rshunt, gear integration and the KLU solver
+  (benches/vco.sp says why).
 - A supply kick during a slow CLK edge is not simulated (review row VR-1).

@@ -73,7 +73,7 @@ def test_bounds_are_accepted():
 def test_defaults_give_the_documented_ratios():
     p = RingVcoParameters()
     assert p.fast_ratio == pytest.approx(1.4)
-    assert p.resistor.total_ohm == pytest.approx(422e3, rel=0.01)
+    assert p.resistor.total_ohm == pytest.approx(760e3, rel=0.01)
 
 
 # Netlist
@@ -85,8 +85,16 @@ def test_netlist_holds_every_device_once_with_no_multiplier():
     assert len(names) == len(set(names))
     assert " m=" not in netlist
     assert circuit.ports == ("EN", "SEL", "CLK", "VDD", "VSS")
-    assert len(circuit.devices("sg13_lv_nmos")) == 37 and len(circuit.devices("sg13_lv_pmos")) == 33
-    assert len(circuit.devices("rppd")) == 80 + RingVco().resistor().dummy_count()
+    assert len(circuit.devices("sg13_lv_nmos")) == 33 and len(circuit.devices("sg13_lv_pmos")) == 31
+    assert len(circuit.devices("rppd")) == 144 + RingVco().resistor().dummy_count()
+
+
+def test_bias_resistor_feeds_the_diode_from_vdd_through_the_enable_switch():
+    lines = {line.split()[0]: line.split()[1:5] for line in RingVco().devices()}
+    assert lines["XMREFERENCE"][:3] == ["BIASN", "BIASN", "VSS"]
+    assert lines["XMBIASENABLE"][:3] == ["RTOP", "ENB", "VDD"]
+    ends = {net for line in RingVco().devices() if line.startswith("XRBIAS_R") for net in line.split()[1:3]}
+    assert {"RTOP", "BIASN"} <= ends and "VDD" not in ends
 
 
 def test_each_stage_takes_the_one_before_and_the_holds_alternate():

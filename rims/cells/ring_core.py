@@ -104,7 +104,7 @@ def output_buffer(count: int, fast_n: Mosfet, fast_p: Mosfet) -> Buffer:
     return Buffer(buffer_n=RowSegment(f"CLKB MBUFFERN:{last} VSS", Mosfet("sg13_lv_nmos", 0.3, 0.3)),
                   keeper_n=RowSegment("CLKB MKEEPN:CLK VSS", Mosfet("sg13_lv_nmos", 0.3, 4.0)),
                   output_n=RowSegment("VSS MOUTPUTN:CLKB CLK", fast_n),
-                  buffer_p=RowSegment(f"CLKB MBUFFERP:{last} VDD", Mosfet("sg13_lv_pmos", 0.5, 0.3)),
+                  buffer_p=RowSegment(f"CLKB MBUFFERP:{last} VDD", Mosfet("sg13_lv_pmos", 1.0, 0.3)),
                   keeper_p=RowSegment("CLKB MKEEPP:CLK VDD", Mosfet("sg13_lv_pmos", 0.6, 4.0)),
                   output_p=RowSegment("VDD MOUTPUTP:CLKB CLK", fast_p))
 

@@ -1,6 +1,6 @@
 """Ring oscillator of the regulation loop: the thesis's single-ended coupled
 ring (section 5.1.3), each stage a fast and a slow current-starved inverter
-of which SEL passes one on, with a threshold-referenced bias."""
+of which SEL passes one on, with a bias of VDD less a threshold over a resistor."""
 
 from __future__ import annotations
 
@@ -40,9 +40,10 @@ def _pmos(width: float, length: float) -> Mosfet:
 class RingVcoParameters:
     """Sizes are of one finger.
 
-    The reference NMOS and the bias resistor set the bias current,
-    I = Vgs / R. A fast starving device has the reference's length, or the
-    mirror's, and carries I times the ratio of its width to theirs. The
+    The bias resistor feeds the diode-connected reference NMOS from VDD,
+    so that I = (VDD - Vgs) / R. A fast starving device has the reference's
+    length, or the PMOS diode's, and carries I times the ratio of its width
+    to theirs. The
     slow path takes 0.12 I through a divider device into a diode of
     slow_ratio fingers of slow_unit length, and each slow starving device
     is one such finger."""
@@ -59,7 +60,7 @@ class RingVcoParameters:
     slow_unit: float = 1.0
     slow_ratio: int = 12
     bias_resistor: Resistor = field(default_factory=lambda: Resistor("rppd", 0.5, 10.0))
-    resistor_units: int = 80
+    resistor_units: int = 144
 
     def __post_init__(self) -> None:
         stages = self.stages
@@ -111,8 +112,9 @@ class RingVcoParameters:
 
     @property
     def resistor(self) -> ResistorStringParameters:
-        """The bias resistor as a string of unit segments without taps."""
-        return ResistorStringParameters((), self.bias_resistor, units=self.resistor_units, rows=RESISTOR_ROWS)
+        """The bias resistor as a string of unit segments without taps, from RTOP down to BIASN."""
+        return ResistorStringParameters((), self.bias_resistor, units=self.resistor_units, rows=RESISTOR_ROWS,
+                                        bottom="BOTTOM")
 
     @property
     def slow_nmos_unit(self) -> Mosfet:
@@ -154,32 +156,28 @@ def rows(p: RingVcoParameters) -> list[tuple[str, str, list[RowSegment]]]:
     nmos_slow = [RowSegment(fingers("MSLOWDIODEN", "SLOWBIASN", "VSS", "SLOWBIASN", p.slow_ratio), slow_n),
                  RowSegment("SLOWBIASP MSLOWDIVIDE1:BIASN SLOWDIVIDE MSLOWDIVIDE2:BIASN VSS", divider_n)]
     nmos_bias = [
-        RowSegment("LOOP MREFERENCE:BIASN VSS", p.reference_nmos),
-        RowSegment("START MSENSE:BIASN VSS", _nmos(2.0, p.reference_nmos.length)),
-        RowSegment("BIASP MFOLLOW:LOOP BIASN MFOLLOW:LOOP BIASP MFOLLOW:LOOP BIASN MFOLLOW:LOOP BIASP "
-                   "MSTART:START BIASN", _nmos(0.5, 0.5)),
-        RowSegment("VSS MCOMPENSATION:LOOP VSS", _nmos(4.0, 4.0)),
+        RowSegment("BIASN MREFERENCE:BIASN VSS MCOPY:BIASN BIASP", p.reference_nmos),
+        RowSegment("VSS MFILTERN:BIASN VSS", _nmos(4.0, 4.0)),
     ]
     nmos_bias += [RowSegment(row, fast_n) for row in (
         "ENB MENABLEN:EN VSS MSELECTN:SEL SELB",
-        "START MSTARTOFF:ENB VSS MOFFN:ENB BIASN",
-        "LOOP MOFFLOOP:ENB VSS MSLOWOFFN:ENB SLOWBIASN")]
+        "BIASN MOFFN:ENB VSS MSLOWOFFN:ENB SLOWBIASN")]
 
-    pmos_bias = [RowSegment("LOOP MMIRROR:BIASP VDD MDIODE:BIASP BIASP", p.mirror_pmos)]
+    pmos_bias = [RowSegment("VDD MDIODE:BIASP BIASP", p.mirror_pmos)]
     pmos_bias += [RowSegment(row, fast_p) for row in (
         "ENB MENABLEP:EN VDD MSELECTP:SEL SELB",
         "BIASP MOFFP:EN VDD MSLOWOFFP:EN SLOWBIASP",
-        "START MPULLENABLE:ENB PULL")]
-    pmos_bias.append(RowSegment("SLOWBIASN MSLOWDIVIDEP:BIASP VDD MPULL:BIASN PULL", divider_p))
-    # About 1 pF on the mirror gate makes its pole the loop's slowest, so that the
-    # current rises to its level without overshoot when EN rises.
-    pmos_bias.append(RowSegment("VDD MSETTLE:BIASP VDD MSETTLE:BIASP VDD", _pmos(4.0, 8.0)))
+        "RTOP MBIASENABLE:ENB VDD")]
+    pmos_bias.append(RowSegment("SLOWBIASN MSLOWDIVIDEP:BIASP VDD", divider_p))
+    # About 1 pF from VDD to BIASP, and 0.25 pF from BIASN to VSS, hold each starving
+    # device's gate to its own supply while the pump's edges move the supplies.
+    pmos_bias.append(RowSegment("VDD MFILTERP:BIASP VDD MFILTERP:BIASP VDD", _pmos(4.0, 8.0)))
     pmos_slow = [RowSegment(fingers("MSLOWDIODEP", "SLOWBIASP", "VDD", "SLOWBIASP", p.slow_ratio), slow_p)]
     return [("nmos_slow", "VSS", nmos_slow), ("nmos_bias", "VSS", nmos_bias),
             ("pmos_bias", "VDD", pmos_bias), ("pmos_slow", "VDD", pmos_slow)]
 
 
-RESISTOR_NETS = {"TOP": "BIASN", "VSS": "VSS"}
+RESISTOR_NETS = {"TOP": "RTOP", "BOTTOM": "BIASN", "VSS": "VSS"}
 
 
 class RingVco(Cell):
@@ -228,5 +226,4 @@ ROW_GAP_UM = 1.5
 
 def straps(p: RingVcoParameters) -> tuple[str, ...]:
     """Straps left to right, supplies between the bias nets and the logic."""
-    return ("BIASN", "BIASP", "SLOWBIASN", "SLOWBIASP", "VSS", "LOOP", "START", "PULL", "VDD", "SEL", "SELB",
-            "EN", "ENB", "CLK")
+    return ("BIASN", "BIASP", "SLOWBIASN", "SLOWBIASP", "VSS", "RTOP", "VDD", "SEL", "SELB", "EN", "ENB", "CLK")

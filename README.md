@@ -38,7 +38,7 @@ from the one just built.
 | pump_branch | one branch of charge pump (II): switches, precharge, pump and aux capacitors, drivers | see doc/charge_pump.rst |
 | charge_pump | two branches, the phase generator and VDD decoupling | VDD, VSS, VCLK, CLK, EN, VBUS |
 | comparator | source-coupled pair with positive feedback, output stage and enable, inside a guard ring | INP, INN, EN, IBIAS, OUT, VDD, VSS |
-| ring_vco | three-stage ring of fast and slow current-starved inverters selected by SEL, threshold-referenced bias, inside a guard ring | EN, SEL, CLK, VDD, VSS |
+| ring_vco | three-stage ring of fast and slow current-starved inverters selected by SEL, bias current (VDD - Vgs) / R, inside a guard ring | EN, SEL, CLK, VDD, VSS |
 | vclk_regulator | clock rail VCLK at (VBUS + VDD) / (4 k) from an rhigh network, error amplifier, PMOS pass device and a sink, inside a guard ring | VBUS, VDD, VSS, EN, VCLK |
 
 ## Tools
