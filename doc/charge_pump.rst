@@ -175,6 +175,9 @@ switch gates and a weaker driver let the plate rise 0.22 V above VCLK. The
 drivers' early stages and the phase generator draw their edges from VDD, and
 60 pF of MOS decoupling inside the cell keeps VDD within about 20 mV of its
 level. Without it, VDD through the bench's 1 nH rang from 1.08 V to 1.40 V.
+The decoupling is thin-oxide gate capacitance, and no switch takes it off VDD
+in shutdown. Its gate current alone exceeds the 1 uA of the shutdown_current
+row at tt and at the fast corner, so the pump as built misses that row.
 
 Layout
 ------
