@@ -2,11 +2,11 @@ CI time
 =======
 
 This page gives how long ``.ci/run`` takes and where the processor time goes.
-The figures come from two clean-clone runs of commit a7a55aa, made at the same
+The figures come from two clean-clone runs of commit 80b8ae5, made at the same
 time on one 8-core machine, one on cores 2 to 7 and one on cores 0 and 1
 (``taskset -c 0,1``). Step times are the lines that ``.ci/run`` prints at its
 end. The processor time of a pump run is ngspice's own analysis time from the
-rusage line of its stress log, and counts one core.
+rusage line of its log, and counts one core.
 
 .. list-table::
    :header-rows: 1
@@ -15,84 +15,86 @@ rusage line of its stress log, and counts one core.
      - Wall time
      - Processor time
    * - install (pip, with the tool and kit checks)
-     - 5.5 s
-     - 5.5 s
+     - 4.0 s
+     - 3.9 s
    * - build (``make``, sixteen cells, four views each)
-     - 17.2 s
-     - 70.5 s
+     - 16.1 s
+     - 54.5 s
    * - check (``make check``, the tests, the layout query and the sign-off)
-     - 997 s
-     - 4,524 s
-   * - of which tests (929 and one expected failure, pytest's time)
-     - 107 s
+     - 1,156 s
+     - 4,308 s
+   * - of which tests (951 and one expected failure, pytest's time)
+     - 164 s
      -
    * - of which sign-off lef, rebuilt, lvs, pex and drc
-     - 57 s
+     - 55 s
      -
    * - of which sign-off spec
-     - 468 s
+     - 634 s
      -
    * - of which sign-off faults (two layout faults, four pump faults on the
        screen)
-     - 418 s
+     - 355 s
      -
 
 .. list-table::
    :header-rows: 1
 
-   * - Pump run, 1.5 us each, 6-core run
+   * - Pump run, 6-core run
      - Time points
      - Newton iterations
      - Processor time
-   * - open_loop, tt
-     - 21,611
-     - 65,876
-     - 383 s
-   * - open_loop, slow
-     - 21,259
-     - 67,139
+   * - open_loop, tt, 1.5 us
+     - 21,716
+     - 66,121
+     - 387 s
+   * - open_loop, slow, 1.5 us
+     - 21,193
+     - 66,944
      - 391 s
-   * - open_loop, fast
-     - 21,847
-     - 65,653
-     - 373 s
-   * - pump_screen, tt
-     - 21,611
-     - 65,876
-     - 371 s
-   * - fault branch_clock_order
-     - 20,673
-     - 68,439
-     - 381 s
-   * - fault cts_gate_wrong_phase
-     - 21,696
-     - 70,064
-     - 384 s
-   * - fault quarter_pump_caps
-     - 21,633
-     - 66,005
-     - 362 s
-   * - fault branch_silenced
-     - 21,823
-     - 66,394
-     - 355 s
+   * - open_loop, fast, 1.5 us
+     - 21,873
+     - 65,835
+     - 404 s
+   * - pump_screen, tt, 1.5 us
+     - 21,716
+     - 66,121
+     - 365 s
+   * - fault branch_clock_order, 1.5 us
+     - 20,660
+     - 68,378
+     - 300 s
+   * - fault cts_gate_wrong_phase, 1.5 us
+     - 21,674
+     - 70,055
+     - 326 s
+   * - fault quarter_pump_caps, 1.5 us
+     - 21,669
+     - 65,963
+     - 293 s
+   * - fault branch_silenced, 1.5 us
+     - 21,826
+     - 66,379
+     - 307 s
+   * - ring_pump, slow transistors with fast passives, 2.0 us
+     - 25,948
+     - 84,019
+     - 544 s
 
-open_loop and the three pump faults of the specification took 2,275 s, 38
-core-minutes, against the 20 that the open issue on the pump's simulation
-sets. With the screen's own run and the fault branch_silenced the pump's runs
-took 3,000 s, 50 core-minutes, where open_loop and its two faults at three
-corners took about 96 core-minutes in the CI run of commit 1594cc3. A
-microsecond of the pump cost 4.2 core-minutes here, with the machine running
-the 2-core CI beside it, against 3.3 core-minutes in that earlier run. The
-whole run took 77 core-minutes of processor time, tests and layout checks
-included, against 215 core-minutes for commit 643fc58, so its simulations stay
-under the plan's 100 core-minutes.
+open_loop and the three pump faults of the specification took 2,101 s, 35
+core-minutes, against a target of 20 that is not met. With the
+screen's own run, the fault branch_silenced and ring_pump, which also
+simulates the ring oscillator, the pump's runs took 3,317 s, 55 core-minutes.
+A microsecond of the pump cost 4.4 core-minutes in open_loop and 4.5 in
+ring_pump. The whole run took 73 core-minutes of processor time, tests and
+layout checks included, so its simulations stay under the plan's 100
+core-minutes.
 
-The run on cores 0 and 1 ended with the same verdict in 2,402 s, 40 minutes:
-6.2 s to install, 35 s to build and 2,360 s to check, with 4,611 s of processor
-time in the check. Its sign-off spent 1,398 s on the spec and 828 s on the
-faults. CI therefore ends within its 60 minutes on two cores. The pump's runs
-hold it up most, with 50 of its 77 core-minutes.
+The run on cores 0 and 1 ended with the same verdict in 2,327 s, 39 minutes:
+4.0 s to install, 31 s to build and 2,292 s to check, with 4,305 s of
+processor time in the check. Its sign-off spent 1,432 s on the spec and 668 s
+on the faults. CI therefore ends within its 60 minutes on two cores. The
+pump's runs hold it up most, with 55 of its 73 core-minutes.
 
 Rate of the extracted pump
 --------------------------

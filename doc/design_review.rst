@@ -17,9 +17,10 @@ wells holds P-1, a case in the cells already built that a probe on a copy of
 the project found. Cases of the charge pump holds P-2 to P-6, which the
 open-loop bench showed while the charge pump was built. Review of the ring
 oscillator's change holds VR-1 to VR-8, from a reading of the plan as the ring
-oscillator changed it. Review of the budgets after the pump was built holds
-DR-16 to DR-22, from two readings of the plan against its area, time and power
-budgets once the charge pump had been built. The closing note, Limits of the
+oscillator changed it, and VR-9, which the ring_pump bench showed. Review of
+the budgets after the pump was built holds DR-16 to DR-22, from two readings
+of the plan against its area, time and power budgets once the charge pump had
+been built. The closing note, Limits of the
 cells built so far, says what the built cells and their checks cannot show.
 
 Where the covering bench or test does not exist yet, the row names the one
@@ -292,9 +293,9 @@ and the fast path of the oscillator.
        near 42 MHz at 125 C, which takes VBUS to 3.14 V.
      - The fast path stays between 18 MHz and 30 MHz at every corner, with a
        bias that does not rise with temperature.
-     - The fast_mhz row of the vco bench and vout_max of the regulation
-       bench. Neither exists yet (unbuilt:cell:ring_vco,
-       pumped_rail:spec:regulated_high).
+     - The fast_mhz row of the vco bench at tt, slow and fast, and vout_max
+       of the regulation bench, which does not exist yet
+       (pumped_rail:spec:regulated_high).
 
 Isolated wells
 --------------

@@ -262,7 +262,9 @@ benches/vco.py.
      - 145.0
 
 Over the three corners and the four crossings the fast path runs from
-22.2 MHz to 27.1 MHz.
+22.2 MHz to 27.1 MHz. In study runs of the extracted cell alone, with an ideal
+supply and 30 fF on CLK, VDD at 1.08 V and 1.32 V moved the fast path by less
+than 3% at tt and at the crossing of slow transistors with fast passives.
 
 Hand check
 ----------
