@@ -43,10 +43,9 @@ class RingVcoParameters:
     The bias resistor feeds the diode-connected reference NMOS from VDD,
     so that I = (VDD - Vgs) / R. A fast starving device has the reference's
     length, or the PMOS diode's, and carries I times the ratio of its width
-    to theirs. The
-    slow path takes 0.12 I through a divider device into a diode of
-    slow_ratio fingers of slow_unit length, and each slow starving device
-    is one such finger."""
+    to theirs. The slow path takes 0.12 I through a divider device into a
+    diode of slow_ratio fingers of slow_unit length, and each slow starving
+    device is one such finger."""
 
     stages: int = 3
     fast_nmos: Mosfet = field(default_factory=lambda: _nmos(0.5, 0.13))
