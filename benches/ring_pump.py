@@ -8,12 +8,10 @@ from __future__ import annotations
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from rims.checks.stress import FAILED_MEASURE, FIGURE_LINE, NGSPICE_ERROR
+from rims.checks.stress import FAILED_MEASURE, FIGURE_LINE, NGSPICE_ERROR, StressError, run_batch
 from rims.checks.waveform import WaveformError, crossings, pulses, read_table
 
 DECK = Path("benches/ring_pump.sp")
@@ -109,19 +107,9 @@ def main(argv: list[str] | None = None) -> int:
         header = passive_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), swapped)
         vdd = float(os.environ["SIGNOFF_VDD"])
         deck = run_deck(DECK.read_text(), header, Path(os.environ["SIGNOFF_NETLIST"]))
-        ngspice = shutil.which("ngspice")
-        if ngspice is None:
-            raise BenchError("ngspice is not on the path")
-        (folder / RUN_DECK).write_text(deck)
-        done = subprocess.run([ngspice, "-b", RUN_DECK], cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, errors="replace",
-                              env=os.environ | {"OMP_NUM_THREADS": "1"})
-        (folder / RUN_LOG).write_text(done.stdout)
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exited with {done.returncode}; see {folder / RUN_LOG}")
-        figures = read_log(done.stdout)
+        figures = read_log(run_batch(deck, folder, RUN_DECK, RUN_LOG))
         figures.update(clocks(read_table(folder / TABLE), vdd, READ_SPAN_NS))
-    except (OSError, KeyError, ValueError) as error:
+    except (OSError, KeyError, ValueError, StressError) as error:
         print(f"ring_pump: {error}", file=sys.stderr)
         return 1
     for key, section in swapped.items():

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from rims.checks.stress import PREFIX, Scan, StressError, Window, devices, read_log, read_netlist, seconds, window
+from rims.checks.stress import (PREFIX, Scan, StressError, Window, devices, read_log, read_netlist, run_batch, seconds,
+                                window)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "stress"
@@ -229,3 +230,23 @@ def test_times_read_with_spice_scales(word, value):
 def test_garbled_time_fails(text):
     with pytest.raises(StressError):
         window(text)
+
+
+# The batch runner that the pump's bench commands share
+
+def test_the_batch_runner_keeps_the_deck_and_the_log(tmp_path):
+    text = run_batch("* runner\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"ran = 1\"\n.endc\n.end\n", tmp_path,
+                     "run.sp", "run.log")
+    assert "ran = 1" in text
+    assert (tmp_path / "run.sp").is_file() and (tmp_path / "run.log").read_text() == text
+
+
+def test_the_batch_runner_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(StressError, match="not on the path"):
+        run_batch("* runner\n.end\n", tmp_path, "run.sp", "run.log")
+
+
+def test_the_batch_runner_fails_on_a_deck_ngspice_cannot_read(tmp_path):
+    with pytest.raises(StressError, match="exited with"):
+        run_batch("* runner\n.include missing_file.spice\n.end\n", tmp_path, "run.sp", "run.log")

@@ -315,6 +315,22 @@ def read_log(text: str, scan: Scan) -> tuple[dict[str, float], list[str]]:
     return measured, figures
 
 
+def run_batch(deck: str, folder: Path, deck_name: str, log_name: str) -> str:
+    """Write the deck into folder, run ngspice on it in batch mode with one thread,
+    keep its output as the log and return it; a missing ngspice or a non-zero exit fails."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise StressError("ngspice is not on the path")
+    (folder / deck_name).write_text(deck)
+    done = subprocess.run([ngspice, "-b", deck_name], cwd=folder, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    (folder / log_name).write_text(done.stdout)
+    if done.returncode != 0:
+        raise StressError(f"ngspice exited with {done.returncode}; see {folder / log_name}")
+    return done.stdout
+
+
 def _environment(name: str) -> Path:
     value = os.environ.get(name)
     if not value:
@@ -341,18 +357,8 @@ def scan(arguments: argparse.Namespace) -> list[str]:
     print(f"stress: {len(found)} MOS devices, {len(plan.expressions)} node pairs, {len(windows)} windows",
           file=sys.stderr)
 
-    deck_path = folder / RUN_DECK
-    deck_path.write_text(run_deck(deck, header, netlist_path.read_text(), plan))
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise StressError("ngspice is not on the path")
-    done = subprocess.run([ngspice, "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    (folder / RUN_LOG).write_text(done.stdout)
-    if done.returncode != 0:
-        raise StressError(f"ngspice exited with {done.returncode}; see {folder / RUN_LOG}")
-    measured, figures = read_log(done.stdout, plan)
+    text = run_batch(run_deck(deck, header, netlist_path.read_text(), plan), folder, RUN_DECK, RUN_LOG)
+    measured, figures = read_log(text, plan)
 
     if any(re.match(rf"(?i){arguments.figure}\s*=", line) for line in figures):
         raise StressError(f"the bench prints a figure {arguments.figure} of its own")
