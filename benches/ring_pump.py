@@ -50,19 +50,18 @@ def run_deck(deck: str, header: str, netlist: Path) -> str:
 
 
 def read_log(text: str) -> dict[str, float]:
-    """The printed figures; an ngspice error or a missing figure fails."""
+    """The printed figures; an ngspice error, a figure line without a number or a
+    missing figure fails."""
     figures: dict[str, float] = {}
     for line in text.splitlines():
-        if FAILED_MEASURE.match(line):
-            raise BenchError(f"ngspice: {line.strip()}")
-        if NGSPICE_ERROR.search(line):
+        if FAILED_MEASURE.match(line) or NGSPICE_ERROR.search(line):
             raise BenchError(f"ngspice: {line.strip()}")
         if FIGURE_LINE.match(line):
             name, _, rest = line.partition("=")
             try:
                 figures[name.strip().lower()] = float(rest.split()[0])
-            except (IndexError, ValueError):
-                continue
+            except ValueError:
+                raise BenchError(f"no number in the figure line: {line.strip()}") from None
     missing = [name for name in NEEDED if name not in figures]
     if missing:
         raise BenchError(f"ngspice printed no {', '.join(missing)}")

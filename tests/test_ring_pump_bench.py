@@ -69,7 +69,9 @@ def test_a_clean_log_gives_its_figures():
 
 
 @pytest.mark.parametrize("case, says", [("failed_measure_log.txt", "failed"), ("error_log.txt", "no such vector"),
-                                        ("no_drift_log.txt", "no drift_mv"), ("garbled_drift_log.txt", "no drift_mv")])
+                                        ("no_drift_log.txt", "no drift_mv"),
+                                        ("garbled_drift_log.txt", "no number in the figure line: drift_mv"),
+                                        ("garbled_extra_log.txt", "no number in the figure line: settle_ns")])
 def test_a_bad_log_fails(case, says):
     with pytest.raises(ring_pump.BenchError, match=says):
         ring_pump.read_log((CASES / case).read_text())
